@@ -1,0 +1,29 @@
+zarin_vref quiescent current
+.include $ROOT/spice/zarin_vref.spice
+.include $ROOT/benches/harness.spice
+
+vsrc src 0 {vdd}
+vdig vdig 0 {vdig}
+vdrv vdig_drv 0 {vdig}
+ven en_in 0 {vdig}
+vselbg selbg_in 0 0
+vselref selref_in 0 0
+xh src vrect vdig vdig_drv en_in selbg_in selref_in tpad vref zarin_harness
+
+.control
+save v(vref) i(vsrc) i(vdig)
+tran 10n 30u 0 100n
+meas tran rail_current avg i(vsrc) from=20u to=30u
+meas tran logic_current avg i(vdig) from=20u to=30u
+meas tran vref_mean avg v(vref) from=20u to=30u
+let iq = -(rail_current + logic_current) * 1e6
+let rail_ua = -rail_current * 1e6
+let good = abs(vref_mean / 1.5 - 1) < 0.03
+echo "rail_ua = $&rail_ua"
+if good
+  echo "iq_ua = $&iq"
+else
+  echo "iq_ua = nan"
+end
+.endc
+.end

@@ -1,0 +1,36 @@
+zarin_vref digital load step
+.include $ROOT/spice/zarin_vref.spice
+.include $ROOT/benches/harness.spice
+
+vsrc src 0 {vdd}
+vdig vdig 0 {vdig}
+vdrv vdig_drv 0 {vdig}
+ven en_in 0 {vdig}
+vselbg selbg_in 0 0
+vselref selref_in 0 0
+xh src vrect vdig vdig_drv en_in selbg_in selref_in tpad vref zarin_harness
+iadc vref 0 {iload}
+
+* neighbour steps with 1 ns edges and holds each level for 30 us, well past
+* the bias filters and the outer loop
+ineighbour vrect 0 pwl(0 0.4m 5u 0.4m 5.001u 20m 35u 20m 35.001u 0.4m)
+
+.control
+save v(vref) v(vrect)
+tran 1n 65u 0 20n
+meas tran vref_start avg v(vref) from=3u to=5u
+meas tran vref_high max v(vref) from=1u to=65u
+meas tran vref_low min v(vref) from=1u to=65u
+meas tran rail_low min v(vrect) from=1u to=65u
+let pp = (vref_high - vref_low) * 1000
+let dip = (vref_start - vref_low) * 1000
+let good = abs(vref_start / 1.5 - 1) < 0.03
+if good
+  echo "vref_pp_mv = $&pp"
+  echo "dip_mv = $&dip"
+else
+  echo "vref_pp_mv = nan"
+  echo "dip_mv = nan"
+end
+.endc
+.end

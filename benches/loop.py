@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+"""Phase margins of the bandgap, RLDO outer and FVF loops of zarin_vref."""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import tian  # noqa: E402
+
+# figure, subcircuit, net, instance path in the bench
+LOOPS = [
+    ("bg", "vref_bandgap", "VBG", "xh.xdut.xbandgap"),
+    ("rldo", "vref_rldo", "VSET", "xh.xdut.xrldo"),
+    ("fvf", "vref_rldo", "G", "xh.xdut.xrldo"),
+]
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+FIXTURE = """vsrc src 0 {vdd}
+vdig vdig 0 {vdig}
+vdrv vdig_drv 0 {vdig}
+ven en_in 0 {vdig}
+vselbg selbg_in 0 %(selbg)s
+vselref selref_in 0 0
+xh src vrect vdig vdig_drv en_in selbg_in selref_in tpad vref zarin_harness
+ineighbour vrect 0 20m
+iadc vref 0 %(iload)s
+"""
+
+
+def environment(name, default=None):
+    value = os.environ.get(name, default)
+    if value is None:
+        raise SystemExit("loop: %s is not set" % name)
+    return value
+
+
+def build_deck(header, netlist_text, tmode, iload):
+    text = netlist_text
+    for tag, subckt, net, _ in LOOPS:
+        text, _ = tian.split_net(text, subckt, net, tag)
+    parts = [
+        "* zarin_vref loop gains",
+        ".include %s" % header,
+        text,
+        (ROOT / "spice" / "zarin_vref.spice").read_text(),
+        (ROOT / "benches" / "harness.spice").read_text(),
+        FIXTURE % {"selbg": "{vdig}" if tmode == "1" else "0", "iload": iload},
+        tian.parameter_line([tag for tag, *_ in LOOPS]),
+        ".control",
+        "save all",
+        "op",
+        "let vref_op = v(vref)",
+        'echo "vref_op_v = $&vref_op"',
+    ]
+    parts += tian.control_lines([(tag, path, net.lower()) for tag, _, net, path in LOOPS], 0.1, 1e10, 20)
+    parts += [".endc", ".end", ""]
+    return "\n".join(parts)
+
+
+def main():
+    header = environment("SIGNOFF_HEADER")
+    netlist = pathlib.Path(environment("SIGNOFF_NETLIST"))
+    workdir = pathlib.Path(environment("SIGNOFF_DIR"))
+    tmode = environment("SIGNOFF_TMODE", "0")
+    iload = environment("SIGNOFF_ILOAD", "0")
+    if tmode not in ("0", "1"):
+        raise SystemExit("loop: tmode must be 0 or 1, not %r" % tmode)
+
+    deck = build_deck(header, netlist.read_text(), tmode, iload)
+    (workdir / "loop.cir").write_text(deck)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    for stale in workdir.glob("tian_*.txt"):
+        stale.unlink()
+    run = subprocess.run(["ngspice", "-b", "loop.cir"], cwd=workdir, capture_output=True, text=True)
+    (workdir / "loop.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise SystemExit("loop: ngspice failed, see loop.log")
+
+    vref = None
+    for line in run.stdout.splitlines():
+        if line.startswith("vref_op_v = "):
+            vref = float(line.split("=")[1])
+    if vref is None:
+        raise SystemExit("loop: no operating point in loop.log")
+    print("vref_op_v = %.6g" % vref)
+    regulating = abs(vref / 1.5 - 1) < 0.03
+
+    for tag, *_ in LOOPS:
+        freqs, gains = tian.loop_gain_from_files(workdir / ("tian_v_%s.txt" % tag),
+                                                 workdir / ("tian_i_%s.txt" % tag))
+        margin = tian.phase_margin(freqs, gains)
+        crossover = tian.crossover(freqs, gains)
+        print("%s_dc_gain_db = %.4g" % (tag, tian.gain_db(gains[0])))
+        if crossover is not None:
+            print("%s_crossover_hz = %.4g" % (tag, crossover))
+        if margin is None or not regulating:
+            print("%s_pm_deg = nan" % tag)
+        else:
+            print("%s_pm_deg = %.4g" % (tag, margin))
+
+
+if __name__ == "__main__":
+    main()
