@@ -1,6 +1,7 @@
 zarin_vref untrimmed reference voltage
 .include $ROOT/spice/zarin_vref.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/started.spice
 
 vsrc src 0 {vdd}
 vdig vdig 0 {vdig}

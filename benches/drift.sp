@@ -1,6 +1,7 @@
 zarin_vref temperature drift
 .include $ROOT/spice/zarin_vref.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/started.spice
 
 vsrc src 0 {vdd}
 vdig vdig 0 {vdig}
@@ -9,7 +10,7 @@ ven en_in 0 {vdig}
 vselbg selbg_in 0 0
 vselref selref_in 0 0
 xh src vrect vdig vdig_drv en_in selbg_in selref_in tpad vref zarin_harness
-iadc vref 0 {iload}
+badc vref 0 i = {iload} * max(min(v(vref) / 1.4, 1), 0)
 
 .control
 save v(vref)
@@ -18,7 +19,7 @@ let vmax = vecmax(v(vref))
 let vmin = vecmin(v(vref))
 let vmean = mean(v(vref))
 let tc = (vmax - vmin) / (vmean * 85) * 1e6
-let good = (abs(vmax / 1.5 - 1) < 0.03) & (abs(vmin / 1.5 - 1) < 0.03)
+let good = (abs(vmax / 1.5 - 1) lt 0.03) & (abs(vmin / 1.5 - 1) lt 0.03)
 echo "vref_min_v = $&vmin"
 echo "vref_max_v = $&vmax"
 if good

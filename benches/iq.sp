@@ -1,6 +1,7 @@
 zarin_vref quiescent current
 .include $ROOT/spice/zarin_vref.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/started.spice
 
 vsrc src 0 {vdd}
 vdig vdig 0 {vdig}
@@ -18,7 +19,7 @@ meas tran logic_current avg i(vdig) from=20u to=30u
 meas tran vref_mean avg v(vref) from=20u to=30u
 let iq = -(rail_current + logic_current) * 1e6
 let rail_ua = -rail_current * 1e6
-let good = abs(vref_mean / 1.5 - 1) < 0.03
+let good = abs(vref_mean / 1.5 - 1) lt 0.03
 echo "rail_ua = $&rail_ua"
 if good
   echo "iq_ua = $&iq"

@@ -1,6 +1,7 @@
 zarin_vref digital load step
 .include $ROOT/spice/zarin_vref.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/started.spice
 
 vsrc src 0 {vdd}
 vdig vdig 0 {vdig}
@@ -9,7 +10,7 @@ ven en_in 0 {vdig}
 vselbg selbg_in 0 0
 vselref selref_in 0 0
 xh src vrect vdig vdig_drv en_in selbg_in selref_in tpad vref zarin_harness
-iadc vref 0 {iload}
+badc vref 0 i = {iload} * max(min(v(vref) / 1.4, 1), 0)
 
 * neighbour steps with 1 ns edges and holds each level for 30 us, well past
 * the bias filters and the outer loop
@@ -24,7 +25,7 @@ meas tran vref_low min v(vref) from=1u to=65u
 meas tran rail_low min v(vrect) from=1u to=65u
 let pp = (vref_high - vref_low) * 1000
 let dip = (vref_start - vref_low) * 1000
-let good = abs(vref_start / 1.5 - 1) < 0.03
+let good = abs(vref_start / 1.5 - 1) lt 0.03
 if good
   echo "vref_pp_mv = $&pp"
   echo "dip_mv = $&dip"

@@ -11,11 +11,17 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import tian  # noqa: E402
 
-# figure, subcircuit, net, instance path in the bench
+# figure, subcircuit, net, path of the probe in the bench, instance when the
+# net is a port that the probe splits in zarin_vref
+#
+# VBG is split across the bandgap's boundary because the bandgap runs from
+# VREF: with only the core cut, VBG -> VFILT -> VREF -> output stage -> VBG
+# stays closed, is positive at low frequency and leaves right-half-plane
+# poles in the return ratio.
 LOOPS = [
-    ("bg", "vref_bandgap", "VBG", "xh.xdut.xbandgap"),
-    ("rldo", "vref_rldo", "VSET", "xh.xdut.xrldo"),
-    ("fvf", "vref_rldo", "G", "xh.xdut.xrldo"),
+    ("bg", "vref_bandgap", "VBG", "xh.xdut", "xbandgap"),
+    ("rldo", "vref_rldo", "VSET", "xh.xdut.xrldo", None),
+    ("fvf", "vref_rldo", "G", "xh.xdut.xrldo", None),
 ]
 
 SPICEINIT = """set num_threads=1
@@ -33,7 +39,7 @@ vselbg selbg_in 0 %(selbg)s
 vselref selref_in 0 0
 xh src vrect vdig vdig_drv en_in selbg_in selref_in tpad vref zarin_harness
 ineighbour vrect 0 20m
-iadc vref 0 %(iload)s
+badc vref 0 i = %(iload)s * max(min(v(vref) / 1.4, 1), 0)
 """
 
 
@@ -45,15 +51,20 @@ def environment(name, default=None):
 
 
 def build_deck(header, netlist_text, tmode, iload):
-    text = netlist_text
-    for tag, subckt, net, _ in LOOPS:
-        text, _ = tian.split_net(text, subckt, net, tag)
+    cells = netlist_text
+    top = (ROOT / "spice" / "zarin_vref.spice").read_text()
+    for tag, subckt, net, _, instance in LOOPS:
+        if instance:
+            cells, top = tian.split_port(cells, subckt, net, top, "zarin_vref", instance, tag)
+        else:
+            cells, _ = tian.split_net(cells, subckt, net, tag)
     parts = [
         "* zarin_vref loop gains",
         ".include %s" % header,
-        text,
-        (ROOT / "spice" / "zarin_vref.spice").read_text(),
+        cells,
+        top,
         (ROOT / "benches" / "harness.spice").read_text(),
+        (ROOT / "benches" / "started.spice").read_text(),
         FIXTURE % {"selbg": "{vdig}" if tmode == "1" else "0", "iload": iload},
         tian.parameter_line([tag for tag, *_ in LOOPS]),
         ".control",
@@ -62,7 +73,7 @@ def build_deck(header, netlist_text, tmode, iload):
         "let vref_op = v(vref)",
         'echo "vref_op_v = $&vref_op"',
     ]
-    parts += tian.control_lines([(tag, path, net.lower()) for tag, _, net, path in LOOPS], 0.1, 1e10, 20)
+    parts += tian.control_lines([(tag, path, net.lower(), None) for tag, _, net, path, _ in LOOPS], 0.1, 1e9, 50)
     parts += [".endc", ".end", ""]
     return "\n".join(parts)
 

@@ -1,6 +1,7 @@
 zarin_vref step on the idle test pad
 .include $ROOT/spice/zarin_vref.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/started.spice
 
 vsrc src 0 {vdd}
 vdig vdig 0 {vdig}

@@ -39,7 +39,7 @@ let ref_amp = sqrt(ref_s^2 + ref_c^2)
 let rail_amp = sqrt(rail_s^2 + rail_c^2)
 let rejection = 20 * log10(rail_amp / ref_amp)
 let settle = abs(vref_40u / vref_final - 1) * 100
-let good = abs(vref_final / 1.5 - 1) < 0.03
+let good = abs(vref_final / 1.5 - 1) lt 0.03
 let rail_pp_mv = rail_amp * 2 / 7.3746u * 2 * 1000
 echo "vref_final_v = $&vref_final"
 echo "rail_ripple_mv = $&rail_pp_mv"

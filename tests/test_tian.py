@@ -27,7 +27,7 @@ def run_ring(tmp_path, gm, invert_last=False):
         text = text.replace("g3 n1 0 n3 0", "g3 0 n1 n3 0")
     deck, moved = tian.split_net(text, None, "n1", "ring")
     deck += tian.parameter_line(["ring"]) + "\n.control\nop\n"
-    deck += "\n".join(tian.control_lines([("ring", "", "n1")], 1e3, 1e9, 50))
+    deck += "\n".join(tian.control_lines([("ring", "", "n1", None)], 1e3, 1e9, 50))
     deck += "\n.endc\n.end\n"
     (tmp_path / "ring.cir").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "ring.cir"], cwd=tmp_path, capture_output=True, text=True)
@@ -140,3 +140,27 @@ def test_loop_bench_fails_without_its_inputs(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "loop.py")], env=env,
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_split_reads_quoted_parameters():
+    text = (CASES / "mos_split.cir").read_text()
+    split, moved = tian.split_net(text, "quoted", "g", "q")
+    assert moved == ["xmq"]
+    assert "xmq out g__tian vdd vdd sky130_fd_pr__pfet_g5v0d10v5" in split
+    assert "ad='int((nf+1)/2) * W/nf * 0.29'" in split
+
+
+def test_split_port_moves_the_outside_loads_too():
+    text = (CASES / "port_split.cir").read_text()
+    cells, top = tian.split_port(text, "amp", "out", text, "top", "xamp", "bg")
+    cells = cells.lower()
+    assert ".subckt amp vdd vss out out__tian" in cells
+    assert "xrcore out__tian tap vss" in cells
+    assert "cmiller out bias 1p" in cells
+    assert "vtian_bg" not in cells.split(".subckt top")[0]
+    top = top.lower().split(".subckt top")[1]
+    assert "xamp vdd vss out out__tian amp" in top
+    assert "xfilter out__tian filtered vss lowpass" in top
+    assert "vtian_bg out__tian out dc 0 ac {tian_v_bg}" in top
+    with pytest.raises(tian.NetlistError):
+        tian.split_port(text, "amp", "out", text, "top", "xnone", "bg")

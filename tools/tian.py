@@ -31,9 +31,12 @@ def _logical_lines(text):
     return lines
 
 
+TOKEN = re.compile(r"""\S+?=(?:'[^']*'|\{[^}]*\}|"[^"]*"|\S+)|\S+""")
+
+
 def _split_nodes(line):
     """Name, nodes and the rest of an instance line, for the kinds that can carry a gate."""
-    fields = line.split()
+    fields = TOKEN.findall(line)
     name = fields[0]
     kind = name[0].lower()
     if kind == "m":
@@ -84,11 +87,13 @@ def _probe_lines(net, tag):
     ]
 
 
-def split_net(text, subckt, net, tag="loop"):
+def split_net(text, subckt, net, tag="loop", probe=True, export=False):
     """Return the netlist with NET of SUBCKT split, and the names of what moved.
 
     The probe is Vtian_TAG and Itian_TAG, driven by the parameters
     tian_v_TAG and tian_i_TAG, which the deck must define (zero at rest).
+    With probe false no probe is placed, and with export the load side
+    becomes a new last port of the subcircuit, for split_port.
     """
     lines = _logical_lines(text)
     out = []
@@ -104,10 +109,12 @@ def split_net(text, subckt, net, tag="loop"):
             found_subckt = found_subckt or inside
             if inside and net.lower() in [n.lower() for n in stripped.split()[2:]]:
                 net_seen = True
+            if inside and export:
+                line = _add_port(stripped, net + PROBE_SUFFIX)
             out.append(line)
             continue
         if subckt is not None and low.startswith(".ends"):
-            if inside:
+            if inside and probe:
                 out.extend(_probe_lines(net, tag))
             inside = False
             out.append(line)
@@ -133,9 +140,61 @@ def split_net(text, subckt, net, tag="loop"):
         raise NetlistError("net %s not found in %s" % (net, subckt or "the netlist"))
     if not moved:
         raise NetlistError("net %s feeds no gate or resistor to split" % net)
-    if subckt is None:
+    if subckt is None and probe:
         out.extend(_probe_lines(net, tag))
     return "\n".join(out) + "\n", moved
+
+
+def _add_port(subckt_line, port):
+    fields = TOKEN.findall(subckt_line)
+    keep = [f for f in fields if "=" not in f and f.lower() != "params:"]
+    params = fields[len(keep):]
+    return " ".join(keep + [port] + params)
+
+
+def split_port(cells_text, child, port, parent_text, parent, instance, tag="loop"):
+    """Split a port net on both sides of the subcircuit boundary.
+
+    Inside CHILD the port is split as split_net does, and its load side leaves
+    through a new port. In PARENT the probe sits between INSTANCE's original
+    port and the new one, and every other element on that net moves to the
+    load side. This puts a loop that closes outside the child through the
+    probe as well. Returns both texts.
+    """
+    cells_text, _ = split_net(cells_text, child, port, tag, probe=False, export=True)
+    load = port + PROBE_SUFFIX
+    out = []
+    inside = False
+    found = False
+    moved = []
+    for line in _logical_lines(parent_text):
+        stripped = line.strip()
+        low = stripped.lower()
+        if low.startswith(".subckt"):
+            inside = stripped.split()[1].lower() == parent.lower()
+            found = found or inside
+        elif low.startswith(".ends"):
+            if inside:
+                out.extend(_probe_lines(port, tag))
+            inside = False
+        elif inside and stripped and stripped[0] not in "*.":
+            name, nodes, rest, kind = _split_nodes(stripped)
+            if name.lower() == instance.lower():
+                if kind != "other" or not rest:
+                    raise NetlistError("%s is not an instance of a subcircuit" % instance)
+                line = " ".join([name] + list(nodes) + [load] + rest)
+            elif any(n.lower() == port.lower() for n in nodes):
+                nodes = [load if n.lower() == port.lower() else n for n in nodes]
+                moved.append(name)
+                line = " ".join([name] + nodes + rest)
+        out.append(line)
+    if not found:
+        raise NetlistError("no subcircuit %s in the netlist" % parent)
+    if not any(l.strip().lower().startswith(instance.lower() + " ") for l in out):
+        raise NetlistError("no instance %s in %s" % (instance, parent))
+    if not moved:
+        raise NetlistError("net %s of %s feeds nothing outside %s" % (port, parent, instance))
+    return cells_text, "\n".join(out) + "\n"
 
 
 def return_ratio(voltage_run, current_run):
@@ -200,12 +259,16 @@ def phase_margin(freqs, gains):
     return min(margins)
 
 
-def probe_names(path, net, tag="loop"):
-    """ngspice vector names of a probe inside instance PATH (dot separated, may be empty)."""
+def probe_names(path, net, tag="loop", outer=None):
+    """ngspice vector names of a probe inside instance PATH (dot separated, may be empty).
+
+    A net that is a port of the subcircuit carries the name of the net outside
+    it, which OUTER gives in full.
+    """
     prefix = (path + ".") if path else ""
     source = ("v." + path + ".vtian_" + tag) if path else ("vtian_" + tag)
     return {
-        "driver": "v(%s%s)" % (prefix, net),
+        "driver": "v(%s)" % (outer or prefix + net),
         "load": "v(%s%s%s)" % (prefix, net, PROBE_SUFFIX),
         "branch": "%s#branch" % source,
     }
@@ -219,14 +282,15 @@ def parameter_line(tags):
 def control_lines(probes, fstart=1.0, fstop=1e10, points=20):
     """Control lines that run both injections of each probe in turn.
 
-    probes: (tag, path, net) for each split net. Each injection writes
-    tian_v_TAG.txt or tian_i_TAG.txt in the working folder.
+    probes: (tag, path, net, outer) for each split net, outer being the
+    outside name of a port net or None. Each injection writes tian_v_TAG.txt
+    or tian_i_TAG.txt in the working folder.
     """
     sweep = "ac dec %d %g %g" % (points, fstart, fstop)
     lines = ["set wr_singlescale", "set wr_vecnames"]
     previous = None
-    for tag, path, net in probes:
-        names = probe_names(path, net, tag)
+    for tag, path, net, outer in probes:
+        names = probe_names(path, net, tag, outer)
         if previous is not None:
             lines.append("alterparam tian_i_%s=0" % previous)
         lines += ["alterparam tian_v_%s=1" % tag, "reset", sweep,

@@ -11,3 +11,7 @@ mn out vss vss vss nmos1 w=1u l=1u
 .subckt other g
 xm1 a g b b sky130_fd_pr__nfet_01v8 l=1 w=1
 .ends other
+.subckt quoted vdd g out
+xmq out g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' m=1
+.ends quoted
