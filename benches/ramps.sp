@@ -21,7 +21,9 @@ xh src vrect vdig vdig en_in sel_in sel_in tpad vref zarin_harness
 .control
 save v(vref) v(vrect)
 run
-meas tran vref_end avg v(vref) from={tend - 5u} to={tend}
+let tstop = time[length(time) - 1]
+let tfrom = tstop - 5u
+meas tran vref_end avg v(vref) from=$&tfrom to=$&tstop
 meas tran vref_peak max v(vref)
 echo "vref_v = $&vref_end"
 echo "vmax_1v8_v = $&vref_peak"

@@ -1,0 +1,158 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was designed, with its
+cause and the fix that was made. Figures are from schematic simulations at
+the typical corner unless an entry says otherwise.
+
+Reference regulator
+-------------------
+
+Adaptive bias of MC turned the FVF unstable
+   MC was biased with a fixed current plus a tenth of MP's current from a
+   sense copy. The sense-fed sink grew faster than the diode's current, which
+   is positive feedback at the pass gate and gave a negative output
+   conductance, so the FVF phase margin fell to 4 to 24 degrees. The sense
+   copy was cut to 0.97 of the diode, its gate line was filtered to about
+   80 kHz, and an 8 uA offset keeps it off at light load. MC's current now
+   falls from 33 to 22 uA at full load instead of rising.
+
+Fold cascode biased too high
+   Two stacked NMOS diodes put the cascode gate at 2.1 V, so the fold device
+   entered triode and the fold node followed the rail at 0.8 V/V. One narrow
+   diode now sets the gate near 1.31 V.
+
+Fold switch cost headroom
+   The disable switch was in series at the pass gate and ate the low-rail
+   margin. It now sits on MC's drain side, where it still isolates MC while
+   disabled.
+
+Floor clamp loaded the OTA
+   About 150 mV past the floor the clamp still leaked about 50 nA into VSET,
+   which cut the outer loop's DC gain to 11 to 14 dB and left VREF 8 to 18 mV
+   high. A weak NMOS on VFILT now pulls the clamp's gate down once VFILT is
+   near 1.1 V. A first version with its source on the reference node never
+   turned on because of body effect.
+
+Bootstrap capacitor too large
+   20 pF from the rail to the pass gate, with MP's own gate capacitance, put
+   the gate pole below the FVF crossover (4 degrees of margin at zero load).
+   It is now 10 pF.
+
+Pass device too wide
+   At 4800/1 um, MP's Cgd left the pass gate tracking the rail at only
+   -28 dB, which gave 44 dB of rejection at 1.5 mA. MP is now 2400/1.5 um.
+
+OTA tail starved
+   An input pair with W/L of 8 left the tail node at 0.29 V. The pair is now
+   100/2 um.
+
+VREF overshoot after an enable pulse
+   In the ``ramps`` bench at tt, 2.2 V, a 5 us EN-low pulse followed by
+   re-enabling drove VREF to 1.98 V, over the 1.8 V that the bandgap's
+   devices may see, before it settled. The OTA slews VSET up while the
+   filtered FVF bias lines and the adaptive sink are still recovering, so the
+   FVF is not in control of the pass gate. This is open and is listed with
+   ``start_up``.
+
+Bandgap
+-------
+
+pfet_01v8 threshold too high for a 1.5 V supply
+   A long pfet_01v8 needs a VSG of 1.1 to 1.2 V at 1 uA, so a
+   strong-inversion load mirror does not fit under 1.5 V. The load is wide
+   and short (L of 0.5 um) in weak inversion, with 100 kohm of res_high_po
+   degeneration to bring down its share of the offset.
+
+Missing model bins
+   pfet_01v8 at L of 30 um gave "could not find a valid modelname". The
+   kit's bins stop at L of 8 um (20 um only at W of 0.42 um), with at most
+   7 um a finger. Widths are set with fingers and long lengths with series
+   devices.
+
+Input pair out of headroom at ss
+   At ss, 0 C and VREF of 1.4 V the pair entered triode and VBG moved by
+   -33 mV/V of VREF. Each input device was split into two L = 8 um halves in
+   series, and the load was made wider and shorter. The figure is now
+   -0.11 mV/V.
+
+Filter resistor made no noise
+   res_xhigh_po gave about 1.7 nV/rtHz in ``.noise`` (from its heads only)
+   against about 72 nV/rtHz expected. The filter resistor is res_high_po,
+   which shows its thermal noise and a kT/C of 23.7 uV. The filter carries no
+   DC current, so only area is lost.
+
+Systematic offset moved with corner
+   The core current is PTAT while the bias current is not, and the first
+   output device gave 0.49 mV of offset at ff. The output device is sized so
+   that its VSG matches the degenerated load at tt, and the offset stays
+   within 0.2 mV.
+
+Bias, level shifter and test mux
+--------------------------------
+
+Bias start-up node at mid-rail
+   The release detector was an inverter on a floating node, which the PMOS
+   drain-to-well junctions pulled to half the rail during the ramp. The
+   inverter drew 6 uA and the start-up kick never fired. It is now a latch
+   with a weak holder, a MIM capacitor to VSS and a re-arm from ENRB.
+
+Kick indistinguishable from core current
+   The kick pulled the PMOS gate line, so a copy of the core current could
+   not tell it from real core current. The kick now goes into the NMOS gate
+   line, and the leg releases when a full PMOS copy outruns the holder.
+
+Weak NMOS not weak
+   A 0.42/20 um g5v0d10v5 NMOS carries 0.4 to 2 uA over the rail range.
+   Four are stacked in series to stay under 0.5 uA.
+
+Slow creep of the bias
+   With W/L of 1 the core ran in moderate inversion with a loop gain near
+   +1, and the output crept for several microseconds. The core uses wide
+   weak-inversion devices with a ratio of 8.
+
+FVF bias filter starved the other outputs
+   The filter hung on the shared output diode, so charging its capacitor
+   starved IB_BG and IB_OTA for about 10 us. IB_FVF has its own PMOS copy
+   and diode.
+
+No g5v0d10v5 model above L of 20 um
+   Longer devices gave "incomplete or empty netlist". Long devices are
+   series stacks of 20 um.
+
+Test mux too slow at ss
+   With its n-well on the rail, the PMOS switch was barely on at 1.24 V with
+   a 1.9 V rail at 0 C and left 4.5 mV of unsettled error. Each PMOS well is
+   tied to its half's outer node, at W of 20 um.
+
+Benches and measurement
+-----------------------
+
+ngspice control language
+   ``<`` inside ``let`` is taken as a redirection, so comparisons use ``lt``.
+   Vectors made after ``op`` are gone once ``ac`` runs, so the operating
+   point's verdict is kept in a shell variable. Expressions in braces are not
+   evaluated on control lines, so ``meas`` windows are computed with ``let``.
+
+Whole chain fell into its zero state at the operating point
+   From ``.op`` the level shifter's latch settled with ENR low and the chain
+   off. Benches that start from ``.op`` give ngspice a node-set guess of the
+   started state, and each of them prints nan when VREF is out of range. The
+   chain's own start-up is shown by the ``ramps`` and ``system`` benches.
+
+Bandgap loop gain had right-half-plane poles
+   With only the bandgap core cut, the path VBG, VFILT, VREF, output stage,
+   VBG stayed closed. It is positive at low frequency because the bandgap
+   runs from VREF, and the return ratio's phase rose by 180 degrees near
+   6 kHz, which read as a margin of 436 degrees. The probe now splits VBG
+   across the bandgap's boundary so that both paths pass through it.
+
+Spurious crossing at gigahertz
+   The FVF return ratio rose back to 0 dB near 5 GHz through the 1 nH rail
+   and the gate capacitances, and the worst crossing read -378 degrees. The
+   loop sweep stops at 1 GHz, where every loop is more than 30 dB down.
+
+Instance parameters with spaces
+   xschem writes the junction-area expressions in quotes with spaces inside,
+   which broke a whitespace split of instance lines, so the probe found no
+   gate on VSET. Instance lines are split with quoted values kept whole.
