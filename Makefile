@@ -29,7 +29,7 @@ clean:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 sim: netlist
-	signoff sim signoff/zarin_vref.toml system --corner tt
+	signoff sim signoff/zarin_vref.toml system --corner tt --at vdd=2.2 --at temp=27 --at iload=1.5m
 
 test: netlist
 	$(PYTHON) -m pytest -q tests

@@ -2,16 +2,13 @@ zarin_vref quiescent current
 .include $ROOT/spice/zarin_vref.spice
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/started.spice
+.include $ROOT/benches/enabled.spice
 
 vsrc src 0 {vdd}
-vdig vdig 0 {vdig}
-vdrv vdig_drv 0 {vdig}
-ven en_in 0 {vdig}
-vselbg selbg_in 0 0
-vselref selref_in 0 0
-xh src vrect vdig vdig_drv en_in selbg_in selref_in tpad vref zarin_harness
 
 .control
+* when plain iteration fails, let the fallback run the chain long enough to start
+optran 1 1 1 100n 150u 0
 save v(vref) i(vsrc) i(vdig)
 tran 10n 30u 0 100n
 meas tran rail_current avg i(vsrc) from=20u to=30u

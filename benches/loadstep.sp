@@ -2,14 +2,9 @@ zarin_vref digital load step
 .include $ROOT/spice/zarin_vref.spice
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/started.spice
+.include $ROOT/benches/enabled.spice
 
 vsrc src 0 {vdd}
-vdig vdig 0 {vdig}
-vdrv vdig_drv 0 {vdig}
-ven en_in 0 {vdig}
-vselbg selbg_in 0 0
-vselref selref_in 0 0
-xh src vrect vdig vdig_drv en_in selbg_in selref_in tpad vref zarin_harness
 badc vref 0 i = {iload} * max(min(v(vref) / 1.4, 1), 0)
 
 * neighbour steps with 1 ns edges and holds each level for 30 us, well past
@@ -17,6 +12,8 @@ badc vref 0 i = {iload} * max(min(v(vref) / 1.4, 1), 0)
 ineighbour vrect 0 pwl(0 0.4m 5u 0.4m 5.001u 20m 35u 20m 35.001u 0.4m)
 
 .control
+* when plain iteration fails, let the fallback run the chain long enough to start
+optran 1 1 1 100n 150u 0
 save v(vref) v(vrect)
 tran 1n 65u 0 20n
 meas tran vref_start avg v(vref) from=3u to=5u

@@ -69,6 +69,7 @@ def build_deck(header, netlist_text, tmode, iload):
         tian.parameter_line([tag for tag, *_ in LOOPS]),
         ".control",
         "save all",
+        "optran 1 1 1 100n 150u 0",
         "op",
         "let vref_op = v(vref)",
         'echo "vref_op_v = $&vref_op"',

@@ -2,20 +2,17 @@ zarin_vref rail rejection
 .include $ROOT/spice/zarin_vref.spice
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/started.spice
+.include $ROOT/benches/enabled.spice
 
 vsrc src 0 dc {vdd} ac 1
-vdig vdig 0 {vdig}
-vdrv vdig_drv 0 {vdig}
-ven en_in 0 {vdig}
-vselbg selbg_in 0 0
-vselref selref_in 0 0
-xh src vrect vdig vdig_drv en_in selbg_in selref_in tpad vref zarin_harness
 
 * digital neighbour at its full load, ADC reference load
 ineighbour vrect 0 20m
 badc vref 0 i = {iload} * max(min(v(vref) / 1.4, 1), 0)
 
 .control
+* when plain iteration fails, let the fallback run the chain long enough to start
+optran 1 1 1 100n 150u 0
 save v(vref) v(vrect) v(xh.xdut.vbg) v(xh.xdut.xrldo.g) v(xh.xdut.xrldo.fc) @m.xh.xdut.xrldo.xmc.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xh.xdut.xrldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[gds]
 op
 let vref_op = v(vref)

@@ -3,7 +3,6 @@ zarin_vref whole chain from a rail ramp with ripple
 .include $ROOT/benches/harness.spice
 
 .param fripple=13.56meg tramp=10u
-.param twindow={100/fripple}
 
 * rectifier output, 100 mV peak-to-peak of ripple growing with the ramp
 brect src 0 v = min(time/tramp, 1) * ({vdd} + 50m * sin(2*pi*fripple*time))
@@ -24,17 +23,17 @@ bvc vc 0 v = v(vref) * cos(2*pi*fripple*time)
 brs rs 0 v = v(vrect) * sin(2*pi*fripple*time)
 brc rc 0 v = v(vrect) * cos(2*pi*fripple*time)
 
-.tran 1n 60u 0 3n
+.tran 1n 110u 0 3n
 
 .control
 save v(vref) v(vrect) v(vs) v(vc) v(rs) v(rc)
 run
 meas tran vref_40u avg v(vref) from=39.63u to=40.37u
-meas tran vref_final avg v(vref) from=52u to=60u
-meas tran ref_s integ v(vs) from=52u to=59.3746u
-meas tran ref_c integ v(vc) from=52u to=59.3746u
-meas tran rail_s integ v(rs) from=52u to=59.3746u
-meas tran rail_c integ v(rc) from=52u to=59.3746u
+meas tran vref_final avg v(vref) from=100u to=110u
+meas tran ref_s integ v(vs) from=102u to=109.3746u
+meas tran ref_c integ v(vc) from=102u to=109.3746u
+meas tran rail_s integ v(rs) from=102u to=109.3746u
+meas tran rail_c integ v(rc) from=102u to=109.3746u
 let ref_amp = sqrt(ref_s^2 + ref_c^2)
 let rail_amp = sqrt(rail_s^2 + rail_c^2)
 let rejection = 20 * log10(rail_amp / ref_amp)

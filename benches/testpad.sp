@@ -18,6 +18,8 @@ shold pre tpad hold 0 tester_switch
 .model tester_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
 .control
+* when plain iteration fails, let the fallback run the chain long enough to start
+optran 1 1 1 100n 150u 0
 save v(tpad) v(xh.xdut.vbg) v(vref)
 tran 10n 160u 0 100n
 meas tran pad_end avg v(tpad) from=155u to=160u
