@@ -148,7 +148,9 @@ covers it. Where that figure is still missed it is listed in
      - The ``psr``, ``system`` and ``loop`` benches draw the neighbour's
        20 mA at the shared node, and the low-headroom case is taken at
        1.82 V.
-     - ``rejection_13m56``, ``function`` and ``settling`` at ss, 1.9 V
+     - ``rejection_13m56``, ``function`` and ``settling`` at ss, 1.9 V.
+       The RLDO block bench ``psr`` at ss, 0 C with the rail at 1.82 V and
+       1.5 mA kept MP saturated (0.127 V above Vdsat, first cut).
    * - S2
      - A short load-step pulse ends before the bias filters and the outer
        loop have moved, hiding the slow part of the disturbance.

@@ -49,11 +49,37 @@ OTA tail starved
 
 VREF overshoot after an enable pulse
    In the ``ramps`` bench at tt, 2.2 V, a 5 us EN-low pulse followed by
-   re-enabling drove VREF to 1.98 V, over the 1.8 V that the bandgap's
-   devices may see, before it settled. The OTA slews VSET up while the
-   filtered FVF bias lines and the adaptive sink are still recovering, so the
-   FVF is not in control of the pass gate. This is open and is listed with
-   ``start_up``.
+   re-enabling drove VREF to 2.07 V, over the 1.8 V that the bandgap's
+   devices may see. The OTA wound VSET up to 1.28 V while the fold sink had
+   no bias yet (its filtered gate line returned about 15 us after ENR), and
+   once the sink came back VREF followed VSET plus MC's VSG. A VSET limit
+   now keeps VSET within one MC drop of VREF. A 1/100 replica of MC, fed
+   from a 0.25 uA reference, pulls VSET down (and the pass gate, which also
+   speeds the first start) whenever MC is starved, and draws about 0.5 uA
+   otherwise. The peak is now 1.57 V at tt, 1.55 V at ss and 1.60 V at ff.
+
+Limiter as a comparator broke the operating point
+   The first VSET limit drove a switch from a comparator, and ``.op`` then
+   settled at a false VREF of 1.01 V. The limiter's sense node is a diode
+   node, so the limit is a current-mode mirror with no second stable state.
+
+Slow start-up from 1 uA into the bias filters
+   The pass-gate bias filter (2 pF) and the cascode filter (1 Mohm) were
+   charged from 1 uA lines, and VREF took about 38 us from ENR to settle.
+   The PMOS line capacitor is 0.2 pF and the cascode resistor 100 kohm, both
+   corners near 800 kHz, and VREF settles about 22 us after ENR at tt.
+   Shrinking the sink and cascode capacitors as well cut the FVF margin to
+   36 to 39 degrees, because swings on the fold node couple into those
+   gates, so they stay at 2 pF.
+
+Load step limited by MP's output conductance
+   At tt, 1.9 V and 1.5 mA the step left 1.78 mV peak-to-peak. MP went from
+   2400/1.5 um to 4800/3 um, which roughly halves its gds and gives
+   1.49 mV. The bootstrap capacitor went from 10 pF to 1.25 pF to keep the
+   FVF margin, because MP's own Cgs already ties the pass gate to the rail.
+   A 1:24 mirror reached 1.22 mV with 31 degrees of margin and a sense copy
+   larger than the diode reached 0.70 mV but broke ``.op``, so both were
+   reverted. The row is still missed.
 
 Bandgap
 -------
@@ -139,6 +165,9 @@ Whole chain fell into its zero state at the operating point
    off. Benches that start from ``.op`` give ngspice a node-set guess of the
    started state, and each of them prints nan when VREF is out of range. The
    chain's own start-up is shown by the ``ramps`` and ``system`` benches.
+   At ss, 0 C the plain iteration still failed, and ngspice's transient
+   fallback stopped after its default 10 us with VREF at 1.07 V. The
+   fallback now runs for 150 us, long enough for the chain to start.
 
 Bandgap loop gain had right-half-plane poles
    With only the bandgap core cut, the path VBG, VFILT, VREF, output stage,
