@@ -6,6 +6,9 @@ zarin_vref untrimmed reference voltage
 
 vsrc src 0 {vdd}
 
+* the default reltol leaves VREF loose by about 1.5 mV
+.options reltol=1e-6 vntol=1e-9
+
 .control
 * when plain iteration fails, let the fallback run the chain long enough to start
 optran 1 1 1 100n 150u 0

@@ -7,6 +7,9 @@ zarin_vref temperature drift
 vsrc src 0 {vdd}
 badc vref 0 i = {iload} * max(min(v(vref) / 1.4, 1), 0)
 
+* the default reltol leaves VREF loose by about 1.5 mV, a fifth of the drift budget
+.options reltol=1e-6 vntol=1e-9
+
 .control
 * when plain iteration fails, let the fallback run the chain long enough to start
 optran 1 1 1 100n 150u 0

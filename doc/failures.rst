@@ -176,6 +176,14 @@ Bandgap loop gain had right-half-plane poles
    6 kHz, which read as a margin of 436 degrees. The probe now splits VBG
    across the bandgap's boundary so that both paths pass through it.
 
+Drift read from a loose operating point
+   ngspice's default reltol of 1e-3 lets VREF settle anywhere within about
+   1.5 mV, a fifth of the drift budget, and the first full run read
+   59.9 ppm/C at ff, 1.9 V where neighbouring corners read 31 ppm/C. The
+   drift and accuracy benches run with reltol of 1e-6. VREF still alternates
+   by about 2 mV between neighbouring temperature points at ff, 1.9 V, which
+   points at a node with no DC path. That node has not been found yet.
+
 Spurious crossing at gigahertz
    The FVF return ratio rose back to 0 dB near 5 GHz through the 1 nH rail
    and the gate capacitances, and the worst crossing read -378 degrees. The
