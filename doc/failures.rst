@@ -128,6 +128,16 @@ Kick indistinguishable from core current
    not tell it from real core current. The kick now goes into the NMOS gate
    line, and the leg releases when a full PMOS copy outruns the holder.
 
+Bias did not restart after an EN-low pulse
+   After a 1 ms rail ramp and a 5 us EN-low pulse at 2.5 V and 0 C, VREF
+   ended near 0.95 V at tt and ff. The start-up kick drove the peaking core
+   to about six times its design current, and with only 0.14 pF on the
+   latch node the core copy tripped the latch within about 70 ns, during
+   that first swing. Released there, the core fell back to nearly off and no
+   second kick came. The latch node now carries about 2 pF, so the kick
+   lasts about 2 us and ends after the swing. The failure depended on the
+   time step, which is why the 1 us ramp (smaller steps) did not show it.
+
 Weak NMOS not weak
    A 0.42/20 um g5v0d10v5 NMOS carries 0.4 to 2 uA over the rail range.
    Four are stacked in series to stay under 0.5 uA.

@@ -55,7 +55,7 @@ sheet.mos("MLN4", HV_NFET, 0.42, 20, 1, "DL3 SU VSS VSS", reason)
 sheet.mos("MIP", HV_PFET, 1, 0.5, 1, "SU D VRECT VRECT", "minimum inverter, closes the latch")
 sheet.mos("MIN", HV_NFET, 1, 0.5, 1, "SU D VSS VSS", "minimum inverter")
 sheet.mos("MNR", HV_NFET, 1, 0.5, 1, "D ENRB VSS VSS", "rearms while disabled")
-sheet.mim("CD", 8, 8, "D VSS", "power-up bias, outweighs the well junctions on d")
+sheet.mim("CD", 30, 30, "D VSS", "about 2 pf, power-up bias and a 2 us kick, past the core's first swing")
 
 sheet.group("wire load")
 sheet.wire("C1", "10f", "PG VSS")
