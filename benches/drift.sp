@@ -14,15 +14,29 @@ badc vref 0 i = {iload} * max(min(v(vref) / 1.4, 1), 0)
 * when plain iteration fails, let the fallback run the chain long enough to start
 optran 1 1 1 100n 150u 0
 save v(vref)
-dc temp 0 85 5
-let vmax = vecmax(v(vref))
-let vmin = vecmin(v(vref))
-let vmean = mean(v(vref))
-let tc = (vmax - vmin) / (vmean * 85) * 1e6
-let good = (abs(vmax / 1.5 - 1) lt 0.03) & (abs(vmin / 1.5 - 1) lt 0.03)
-echo "vref_min_v = $&vmin"
-echo "vref_max_v = $&vmax"
-if good
+
+* a fresh operating point at each temperature, because a dc sweep carried
+* the previous point's solution along and landed VREF a few mV off
+set vmin = 10
+set vmax = 0
+foreach celsius 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85
+  option temp = $celsius
+  op
+  let vnow = v(vref)
+  if vnow lt $vmin
+    set vmin = "$&vnow"
+  end
+  if vnow gt $vmax
+    set vmax = "$&vnow"
+  end
+end
+
+let low = $vmin
+let high = $vmax
+let tc = (high - low) / ((high + low) / 2 * 85) * 1e6
+echo "vref_min_v = $&low"
+echo "vref_max_v = $&high"
+if (abs(high / 1.5 - 1) lt 0.03) & (abs(low / 1.5 - 1) lt 0.03)
   echo "tc_ppm = $&tc"
 else
   echo "tc_ppm = nan"

@@ -190,9 +190,11 @@ Drift read from a loose operating point
    ngspice's default reltol of 1e-3 lets VREF settle anywhere within about
    1.5 mV, a fifth of the drift budget, and the first full run read
    59.9 ppm/C at ff, 1.9 V where neighbouring corners read 31 ppm/C. The
-   drift and accuracy benches run with reltol of 1e-6. VREF still alternates
-   by about 2 mV between neighbouring temperature points at ff, 1.9 V, which
-   points at a node with no DC path. That node has not been found yet.
+   drift and accuracy benches run with reltol of 1e-6. Even then the
+   temperature sweep, which starts each point from the previous solution,
+   put VBG up to 9 mV low at some temperatures at ss and ff with a 1.9 V
+   rail and no load (85 ppm/C). The drift bench now solves a fresh
+   operating point at each temperature and reads 20 to 31 ppm/C there.
 
 Spurious crossing at gigahertz
    The FVF return ratio rose back to 0 dB near 5 GHz through the 1 nH rail
