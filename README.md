@@ -29,7 +29,35 @@ EN─┤vref_lshift├ENR┤ vref_bias  ├─IB_*──► │ vref_rldo  │  
 
 ## Results
 
-RESULTS_TABLE
+The table below is copied from `build/signoff/zarin_vref/spec/table.md` of `signoff run signoff/zarin_vref.toml` on 2026-12-21 at the commit before the one that added it. Every figure comes from the schematic netlists (no block is drawn yet), at the tt, ss and ff corners over 1.9 and 2.5 V, 0 and 85 C and both ADC loads. The verdict was SIGNOFF OPEN: the misses are listed in `signoff/pending`. The run took 21 minutes on 8 cores (154 CPU-minutes), so a 2-core machine needs about 80 minutes.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| rail to VREF rejection at 13.56 MHz, extracted RLDO | at least 40 | 46.395 | dB | ff iload=1.5m temp=85 vdd=1.9 | met on the schematic |
+| VREF disturbance from the 0.4 to 20 mA digital step, extracted RLDO | at most 0.9 | 2.002 | mV | ss iload=1.5m temp=0 vdd=1.9 | missed on the schematic |
+| untrimmed VREF at mean plus or minus 3 sigma of fixed-seed mismatch | at least 1.455, at most 1.545 | 1.5283 | V | ff temp=85 vdd=2.5, 3sigma of 30 samples | met on the schematic |
+| VREF drift over 0 to 85 C, box method | at most 60 | 30.964 | ppm/C | ff iload=1.5m vdd=1.9 | met on the schematic |
+| VREF error from its final value 30 us after a 10 us rail ramp | at most 1 | 14.616 | % | ss iload=1.5m temp=0 vdd=1.9 | missed on the schematic |
+| rail and VDIG current, test mode off, ADC load excluded | at most 120 | 92.145 | uA | tt temp=85 vdd=2.5 | met on the schematic |
+| bandgap voltage at the test pad against the internal node, into 1 Gohm and 50 pF, pad precharged to 0 or 1.5 V | at most 1 | 0.404 | mV | ss temp=85 vdd=1.9 vpad0=0 | met on the schematic |
+| whole circuit with ripple and ADC load, 13.56 MHz rejection, typical corner | at least 40 | 46.269 | dB | tt iload=1.5m temp=85 vdd=1.9 | met on the schematic |
+| whole circuit with ripple and ADC load, 13.56 MHz rejection, every corner | at least 40 | 45.875 | dB | ff iload=1.5m temp=85 vdd=1.9 | met on the schematic |
+| phase margin of the bandgap amplifier loop, test mode idle and VBG with the pad load | at least 45 | 90.03 | deg | ff iload=1.5m temp=85 tmode=0 vdd=1.9 | met on the schematic |
+| phase margin of the RLDO outer loop through the OTA | at least 45 | 67.05 | deg | ss iload=1.5m temp=0 vdd=1.9 | met on the schematic |
+| phase margin of the flipped-voltage-follower local loop | at least 45 | 46.15 | deg | ff iload=0 temp=0 vdd=2.5 | met on the schematic |
+| VREF after 1 us and 1 ms rail ramps, an EN-low pulse and late VDIG, every self-biased block started | at least 1.455, at most 1.545 | 1.4971 | V | ss en_pulse=0 ramp=1u temp=0 vdd=1.9 vdig_delay=0 | met on the schematic |
+| model against extracted transistors on 13.56 MHz rejection | at most 3 |  | dB |  | not measured |
+| worst VREF error over a long digital-load record, in 10-bit LSB, from the model | at most 0.5 |  | LSB |  | not measured |
+| failures of the self-checking bench around the model | at most 0 |  |  |  | not measured |
+| unknown outputs after reset in Icarus | at most 0 |  |  |  | not measured |
+| worst setup or hold slack at slow and fast Liberty with 5% derate | at least 0 |  | ns |  | not measured |
+| routing, DRC and antenna violations of the routed controller | at most 0 |  |  |  | not measured |
+| rail to VREF rejection at 10 kHz | at least 60 | 39.654 | dB | ss iload=1.5m temp=0 vdd=1.9 | missed on the schematic (stretch, gates nothing) |
+| VREF disturbance from a 1 V step on the idle test pad | at most 0.5 | 0.002 | mV | ss temp=85 vdd=1.9 | met on the schematic (stretch) |
+
+Rows marked not measured belong to the real-number model, the test-mode
+controller and its flow, which are not built yet. The planted fault (R3 of
+the bandgap core drawn 5 % short) was caught by the drift row in the same run.
 
 ## Setting up
 
@@ -60,6 +88,14 @@ make test    # what CI runs: netlists, project tests, signoff run, pending list
 | `doc/` | design review, design failures |
 
 ## Design notes
+
+The RLDO's pass device MP is 4800/3 um, mirrored 1:12 from a diode-connected
+PMOS on the pass gate, with a 1.25 pF bootstrap capacitor from the rail. MC
+sits in its own n-well tied to VREF. A VSET limit, a 1/100 replica of MC,
+keeps VSET within one MC drop of VREF, so VREF cannot overshoot while the
+fold bias recovers after an enable pulse. The bandgap's zero-TC output is
+1.2370 V at tt and 27 C, and the divider (7 over 33 equal units) sets VREF to
+1.2121 times VFILT.
 
 The filter between the bandgap and the RLDO uses res_high_po, not the
 res_xhigh_po that the specification names for it, because ngspice gives
