@@ -74,7 +74,7 @@ def build_deck(header, netlist_text, tmode, iload):
         "let vref_op = v(vref)",
         'echo "vref_op_v = $&vref_op"',
     ]
-    parts += tian.control_lines([(tag, path, net.lower(), None) for tag, _, net, path, _ in LOOPS], 0.1, 1e9, 50)
+    parts += tian.control_lines([(tag, path, net.lower()) for tag, _, net, path, _ in LOOPS], 0.1, 1e9, 50)
     parts += [".endc", ".end", ""]
     return "\n".join(parts)
 

@@ -27,7 +27,7 @@ def run_ring(tmp_path, gm, invert_last=False):
         text = text.replace("g3 n1 0 n3 0", "g3 0 n1 n3 0")
     deck, moved = tian.split_net(text, None, "n1", "ring")
     deck += tian.parameter_line(["ring"]) + "\n.control\nop\n"
-    deck += "\n".join(tian.control_lines([("ring", "", "n1", None)], 1e3, 1e9, 50))
+    deck += "\n".join(tian.control_lines([("ring", "", "n1")], 1e3, 1e9, 50))
     deck += "\n.endc\n.end\n"
     (tmp_path / "ring.cir").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "ring.cir"], cwd=tmp_path, capture_output=True, text=True)

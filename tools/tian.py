@@ -259,16 +259,12 @@ def phase_margin(freqs, gains):
     return min(margins)
 
 
-def probe_names(path, net, tag="loop", outer=None):
-    """ngspice vector names of a probe inside instance PATH (dot separated, may be empty).
-
-    A net that is a port of the subcircuit carries the name of the net outside
-    it, which OUTER gives in full.
-    """
+def probe_names(path, net, tag="loop"):
+    """ngspice vector names of a probe inside instance PATH (dot separated, may be empty)."""
     prefix = (path + ".") if path else ""
     source = ("v." + path + ".vtian_" + tag) if path else ("vtian_" + tag)
     return {
-        "driver": "v(%s)" % (outer or prefix + net),
+        "driver": "v(%s%s)" % (prefix, net),
         "load": "v(%s%s%s)" % (prefix, net, PROBE_SUFFIX),
         "branch": "%s#branch" % source,
     }
@@ -282,15 +278,14 @@ def parameter_line(tags):
 def control_lines(probes, fstart=1.0, fstop=1e10, points=20):
     """Control lines that run both injections of each probe in turn.
 
-    probes: (tag, path, net, outer) for each split net, outer being the
-    outside name of a port net or None. Each injection writes tian_v_TAG.txt
-    or tian_i_TAG.txt in the working folder.
+    probes: (tag, path, net) for each split net. Each injection writes
+    tian_v_TAG.txt or tian_i_TAG.txt in the working folder.
     """
     sweep = "ac dec %d %g %g" % (points, fstart, fstop)
     lines = ["set wr_singlescale", "set wr_vecnames"]
     previous = None
-    for tag, path, net, outer in probes:
-        names = probe_names(path, net, tag, outer)
+    for tag, path, net in probes:
+        names = probe_names(path, net, tag)
         if previous is not None:
             lines.append("alterparam tian_i_%s=0" % previous)
         lines += ["alterparam tian_v_%s=1" % tag, "reset", sweep,
