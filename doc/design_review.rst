@@ -149,7 +149,7 @@ covers it. Where that figure is still missed it is listed in
        20 mA at the shared node, and the low-headroom case is taken at
        1.82 V.
      - ``rejection_13m56``, ``function`` and ``settling`` at ss, 1.9 V.
-       The RLDO block bench ``psr`` at ss, 0 C with the rail at 1.82 V and
+       The RLDO block bench ``psr`` (schematic) at ss, 0 C with the rail at 1.82 V and
        1.5 mA kept MP saturated (0.127 V above Vdsat, first cut).
    * - S2
      - A short load-step pulse ends before the bias filters and the outer
