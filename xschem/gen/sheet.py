@@ -1,5 +1,8 @@
 import pathlib
 
+HV_PFET = "pfet_g5v0d10v5"
+HV_NFET = "nfet_g5v0d10v5"
+
 XSCHEM = pathlib.Path(__file__).resolve().parent.parent
 
 HEADER = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]

@@ -3,10 +3,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from sheet import Sheet  # noqa: E402
-
-HV_PFET = "pfet_g5v0d10v5"
-HV_NFET = "nfet_g5v0d10v5"
+from sheet import HV_NFET, HV_PFET, Sheet  # noqa: E402
 
 sheet = Sheet("vref_rldo", [
     ("iopin", "VRECT"),
