@@ -87,6 +87,25 @@ def _probe_lines(net, tag):
     ]
 
 
+def _walk(text, subckt):
+    """Each logical line with its place: "header" or "end" of SUBCKT, "element"
+    inside it, or None elsewhere. With SUBCKT None every element line counts."""
+    inside = subckt is None
+    for line in _logical_lines(text):
+        stripped = line.strip()
+        low = stripped.lower()
+        if subckt is not None and low.startswith(".subckt"):
+            inside = stripped.split()[1].lower() == subckt.lower()
+            yield line, ("header" if inside else None)
+        elif subckt is not None and low.startswith(".ends"):
+            yield line, ("end" if inside else None)
+            inside = False
+        elif inside and stripped and stripped[0] not in "*.":
+            yield line, "element"
+        else:
+            yield line, None
+
+
 def split_net(text, subckt, net, tag="loop", probe=True, export=False):
     """Return the netlist with NET of SUBCKT split, and the names of what moved.
 
@@ -95,45 +114,32 @@ def split_net(text, subckt, net, tag="loop", probe=True, export=False):
     With probe false no probe is placed, and with export the load side
     becomes a new last port of the subcircuit, for split_port.
     """
-    lines = _logical_lines(text)
     out = []
-    inside = subckt is None
     found_subckt = subckt is None
     net_seen = False
     moved = []
-    for line in lines:
-        stripped = line.strip()
-        low = stripped.lower()
-        if subckt is not None and low.startswith(".subckt"):
-            inside = stripped.split()[1].lower() == subckt.lower()
-            found_subckt = found_subckt or inside
-            if inside and net.lower() in [n.lower() for n in stripped.split()[2:]]:
+    for line, place in _walk(text, subckt):
+        if place == "header":
+            found_subckt = True
+            stripped = line.strip()
+            if net.lower() in [n.lower() for n in stripped.split()[2:]]:
                 net_seen = True
-            if inside and export:
+            if export:
                 line = _add_port(stripped, net + PROBE_SUFFIX)
-            out.append(line)
-            continue
-        if subckt is not None and low.startswith(".ends"):
-            if inside and probe:
-                out.extend(_probe_lines(net, tag))
-            inside = False
-            out.append(line)
-            continue
-        if not inside or not stripped or stripped[0] in "*.":
-            out.append(line)
-            continue
-        name, nodes, rest, kind = _split_nodes(stripped)
-        if any(n.lower() == net.lower() for n in nodes):
-            net_seen = True
-        positions = _moving_positions(nodes, kind, net)
-        if positions:
-            nodes = list(nodes)
-            for i in positions:
-                nodes[i] = net + PROBE_SUFFIX
-            moved.append(name)
-            out.append(" ".join([name] + nodes + rest))
-        else:
-            out.append(line)
+        elif place == "end" and probe:
+            out.extend(_probe_lines(net, tag))
+        elif place == "element":
+            name, nodes, rest, kind = _split_nodes(line.strip())
+            if any(n.lower() == net.lower() for n in nodes):
+                net_seen = True
+            positions = _moving_positions(nodes, kind, net)
+            if positions:
+                nodes = list(nodes)
+                for i in positions:
+                    nodes[i] = net + PROBE_SUFFIX
+                moved.append(name)
+                line = " ".join([name] + nodes + rest)
+        out.append(line)
     if not found_subckt:
         raise NetlistError("no subcircuit %s in the netlist" % subckt)
     if not net_seen:
@@ -164,25 +170,21 @@ def split_port(cells_text, child, port, parent_text, parent, instance, tag="loop
     cells_text, _ = split_net(cells_text, child, port, tag, probe=False, export=True)
     load = port + PROBE_SUFFIX
     out = []
-    inside = False
     found = False
+    found_instance = False
     moved = []
-    for line in _logical_lines(parent_text):
-        stripped = line.strip()
-        low = stripped.lower()
-        if low.startswith(".subckt"):
-            inside = stripped.split()[1].lower() == parent.lower()
-            found = found or inside
-        elif low.startswith(".ends"):
-            if inside:
-                out.extend(_probe_lines(port, tag))
-            inside = False
-        elif inside and stripped and stripped[0] not in "*.":
-            name, nodes, rest, kind = _split_nodes(stripped)
+    for line, place in _walk(parent_text, parent):
+        if place == "header":
+            found = True
+        elif place == "end":
+            out.extend(_probe_lines(port, tag))
+        elif place == "element":
+            name, nodes, rest, kind = _split_nodes(line.strip())
             if name.lower() == instance.lower():
                 if kind != "other" or not rest:
                     raise NetlistError("%s is not an instance of a subcircuit" % instance)
                 line = " ".join([name] + list(nodes) + [load] + rest)
+                found_instance = True
             elif any(n.lower() == port.lower() for n in nodes):
                 nodes = [load if n.lower() == port.lower() else n for n in nodes]
                 moved.append(name)
@@ -190,7 +192,7 @@ def split_port(cells_text, child, port, parent_text, parent, instance, tag="loop
         out.append(line)
     if not found:
         raise NetlistError("no subcircuit %s in the netlist" % parent)
-    if not any(l.strip().lower().startswith(instance.lower() + " ") for l in out):
+    if not found_instance:
         raise NetlistError("no instance %s in %s" % (instance, parent))
     if not moved:
         raise NetlistError("net %s of %s feeds nothing outside %s" % (port, parent, instance))
