@@ -65,7 +65,7 @@ def build_deck(header, netlist_text, tmode, iload):
         top,
         (ROOT / "benches" / "harness.spice").read_text(),
         (ROOT / "benches" / "started.spice").read_text(),
-        FIXTURE % {"selbg": "{vdig}" if tmode == "1" else "0", "iload": iload},
+        FIXTURE % {"selbg": "{vdig}" if tmode == 1 else "0", "iload": iload},
         tian.parameter_line([tag for tag, *_ in LOOPS]),
         ".control",
         "save all",
@@ -83,10 +83,15 @@ def main():
     header = environment("SIGNOFF_HEADER")
     netlist = pathlib.Path(environment("SIGNOFF_NETLIST"))
     workdir = pathlib.Path(environment("SIGNOFF_DIR"))
-    tmode = environment("SIGNOFF_TMODE", "0")
+    text = environment("SIGNOFF_TMODE", "0")
     iload = environment("SIGNOFF_ILOAD", "0")
-    if tmode not in ("0", "1"):
-        raise SystemExit("loop: tmode must be 0 or 1, not %r" % tmode)
+    try:
+        tmode = float(text)
+    except ValueError:
+        tmode = None
+    if tmode not in (0, 1):
+        raise SystemExit("loop: tmode must be 0 or 1, not %r" % text)
+    tmode = int(tmode)
 
     deck = build_deck(header, netlist.read_text(), tmode, iload)
     (workdir / "loop.cir").write_text(deck)
