@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := vref_lshift vref_bias vref_bandgap vref_filter vref_rldo vref_decap vref_testmux
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics sim test clean
+.PHONY: all netlist sim test clean
 
 all: netlist
 
@@ -18,10 +18,6 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $< >$$home/log 2>&1; \
 	status=$$?; rm -rf $$home; test $$status -eq 0 && test -s $@ && grep -q '^\.subckt $*' $@ \
 	  || { echo "netlisting $< failed"; rm -f $@; exit 1; }
-
-# run by hand after editing a generator, since netlist reads the committed schematics
-schematics:
-	@for cell in $(CELLS); do $(PYTHON) xschem/gen/$$cell.py || exit 1; done
 
 clean:
 	rm -rf build
