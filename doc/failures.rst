@@ -104,9 +104,11 @@ Input pair out of headroom at ss
 
 Filter resistor made no noise
    res_xhigh_po gave about 1.7 nV/rtHz in ``.noise`` (from its heads only)
-   against about 72 nV/rtHz expected. The filter resistor is res_high_po,
-   which shows its thermal noise and a kT/C of 23.7 uV. The filter carries no
-   DC current, so only area is lost.
+   against about 72 nV/rtHz expected. The filter resistor was first made
+   res_high_po, which shows its thermal noise and a kT/C of 23.7 uV, but the
+   specification names res_xhigh_po. It is res_xhigh_po again (L of 100 um,
+   time constant 2.29 us at tt), and the filter's noise is stated from kT/C
+   because the simulator omits it.
 
 Systematic offset moved with corner
    The core current is PTAT while the bias current is not, and the first

@@ -97,10 +97,14 @@ fold bias recovers after an enable pulse. The bandgap's zero-TC output is
 1.2370 V at tt and 27 C, and the divider (7 over 33 equal units) sets VREF to
 1.2121 times VFILT.
 
-The filter between the bandgap and the RLDO uses res_high_po, not the
-res_xhigh_po that the specification names for it, because ngspice gives
-res_xhigh_po no thermal noise. The filter carries no DC current, so the
-choice costs only area.
+The filter between the bandgap and the RLDO is res_xhigh_po, as the
+specification names it, with four 30 by 30 um cap_mim_m3_1 units (about
+315 kohm and 7.3 pF). Its block bench gives a time constant of 2.29 us at
+tt and 2.96 us at ss with high resistance and capacitance. ngspice gives
+res_xhigh_po no thermal noise, so the filter's noise is stated from kT/C
+(about 24 uV rms) and not from the bench, which reads only the resistor
+heads. The filter carries no DC current, so the lost temperature
+coefficient of res_xhigh_po does not matter.
 
 Benches that start from an operating point give ngspice a node-set guess of
 the started chain and print nan when VREF is out of range. The chain's own
