@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := vref_lshift vref_bias vref_bandgap vref_filter vref_rldo vref_decap vref_testmux
+CELLS := vref_lshift vref_bias vref_bandgap vref_filter vref_rldo vref_rldo_aux vref_decap vref_testmux
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist sim test clean

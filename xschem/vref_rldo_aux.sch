@@ -1,0 +1,463 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -500 -500 0 1 {name=p1 lab=VRECT}
+C {devices/iopin.sym} -500 500 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} -450 -400 0 0 {name=p3 lab=ENR}
+C {devices/ipin.sym} -450 -350 0 0 {name=p4 lab=ENRB}
+C {devices/ipin.sym} -450 -300 0 0 {name=p5 lab=VFILT}
+C {devices/iopin.sym} 3850 -250 0 1 {name=p6 lab=IB_OTA}
+C {devices/iopin.sym} -150 -250 0 1 {name=p7 lab=IB_FVF}
+C {devices/iopin.sym} 11050 -430 0 1 {name=p8 lab=VREF}
+C {devices/opin.sym} 11460 230 0 0 {name=p9 lab=VFB}
+C {devices/opin.sym} 4650 0 0 0 {name=p10 lab=NOD}
+C {devices/iopin.sym} 6450 200 0 0 {name=p11 lab=VSET}
+C {devices/iopin.sym} 9900 -250 0 0 {name=p12 lab=G}
+C {devices/opin.sym} 2300 150 0 0 {name=p13 lab=BN}
+C {devices/opin.sym} 3550 150 0 0 {name=p14 lab=VCAS}
+C {devices/ipin.sym} 10450 -150 0 0 {name=p15 lab=SA}
+C {devices/opin.sym} 10800 150 0 0 {name=p16 lab=SAF}
+N -500 -500 12850 -500 {lab=VRECT}
+N -500 500 12850 500 {lab=VSS}
+T {fvf bias line} -100 -580 0 0 0.3 0.3 {}
+T {fold cascode bias} 2550 -580 0 0 0.3 0.3 {}
+T {ota bias} 3850 -580 0 0 0.3 0.3 {}
+T {vset floor} 4950 -580 0 0 0.3 0.3 {}
+T {vset limit} 6650 -580 0 0 0.3 0.3 {}
+T {enable pull-downs} 9150 -580 0 0 0.3 0.3 {}
+T {sense filter} 10450 -580 0 0 0.3 0.3 {}
+T {feedback divider} 11050 -580 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=MB0 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 20 -500 20 -430 {lab=VRECT}
+N 20 -400 120 -400 {lab=VRECT}
+N 120 -400 120 -500 {lab=VRECT}
+N 20 -370 20 -250 {lab=IB_FVF}
+N -20 -400 -20 -340 {lab=IB_FVF}
+N -20 -340 20 -340 {lab=IB_FVF}
+N -150 -250 20 -250 {lab=IB_FVF}
+N 20 -250 20 -220 {lab=IB_FVF}
+T {bias diode, 1 ua} 135 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 20 -190 0 0 {name=RBP W=0.35 L=175 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 -190 0 0 {name=l1 sig_type=std_logic lab=VSS}
+N 20 -160 20 -100 {lab=BP}
+N 20 -100 400 -100 {lab=BP}
+N 400 -100 720 -100 {lab=BP}
+N 720 -100 1080 -100 {lab=BP}
+N 1080 -100 1080 -400 {lab=BP}
+C {devices/lab_wire.sym} 200 -100 0 0 {name=l2 sig_type=std_logic lab=BP}
+T {about 1 meg, corner
+near 800 khz} 35 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 2 0 {name=CBP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+N 400 -500 400 -330 {lab=VRECT}
+N 400 -270 400 -100 {lab=BP}
+T {0.2 pf to the rail, so the
+pmos gates follow it} 415 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -400 0 0 {name=MBEN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 680 -400 0 0 {name=l3 sig_type=std_logic lab=ENR}
+N 720 -500 720 -430 {lab=VRECT}
+N 720 -400 820 -400 {lab=VRECT}
+N 820 -400 820 -500 {lab=VRECT}
+N 720 -370 720 -100 {lab=BP}
+T {holds the pmos bias
+off while disabled} 740 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -400 0 0 {name=MB1 L=4 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 1120 -500 1120 -430 {lab=VRECT}
+N 1120 -400 1220 -400 {lab=VRECT}
+N 1220 -400 1220 -500 {lab=VRECT}
+N 1120 -370 1120 370 {lab=NBD}
+T {4 ua into the sink diode} 1235 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 400 0 0 {name=MB2 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 1120 430 1120 500 {lab=VSS}
+N 1120 400 1220 400 {lab=VSS}
+N 1220 400 1220 500 {lab=VSS}
+N 1080 400 1080 340 {lab=NBD}
+N 1080 340 1120 340 {lab=NBD}
+T {sink reference diode} 1235 420 0 0 0.2 0.2 {}
+N 1120 -30 1400 -30 {lab=NBD}
+C {devices/lab_wire.sym} 1260 -30 0 0 {name=l4 sig_type=std_logic lab=NBD}
+C {sky130_fd_pr/res_xhigh_po.sym} 1400 0 0 0 {name=RBN W=0.35 L=88 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l5 sig_type=std_logic lab=VSS}
+T {about 500 k, corner near
+160 khz, short for start-up} 1415 35 0 0 0.2 0.2 {}
+N 1400 30 1400 150 {lab=BN}
+N 1400 150 1700 150 {lab=BN}
+N 1700 150 2020 150 {lab=BN}
+N 2020 150 2300 150 {lab=BN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 230 0 0 {name=CBN model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+N 1700 150 1700 200 {lab=BN}
+N 1700 260 1700 500 {lab=VSS}
+T {2 pf, the sink gate
+follows vss} 1715 265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 400 0 0 {name=MBNEN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 400 0 0 {name=l6 sig_type=std_logic lab=ENRB}
+N 2020 150 2020 370 {lab=BN}
+N 2020 430 2020 500 {lab=VSS}
+N 2020 400 2120 400 {lab=VSS}
+N 2120 400 2120 500 {lab=VSS}
+T {sink gate low
+while disabled} 2135 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -400 0 0 {name=MB3 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2680 -400 0 0 {name=l7 sig_type=std_logic lab=BP}
+N 2720 -500 2720 -430 {lab=VRECT}
+N 2720 -400 2820 -400 {lab=VRECT}
+N 2820 -400 2820 -500 {lab=VRECT}
+N 2720 -370 2720 370 {lab=VCASD}
+T {1 ua cascode leg} 2835 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 400 0 0 {name=MB4 L=6 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 2720 430 2720 500 {lab=VSS}
+N 2720 400 2820 400 {lab=VSS}
+N 2820 400 2820 500 {lab=VSS}
+N 2680 400 2680 340 {lab=VCASD}
+N 2680 340 2720 340 {lab=VCASD}
+T {narrow diode, fold
+node near 0.5 v} 2835 420 0 0 0.2 0.2 {}
+N 2720 -30 3000 -30 {lab=VCASD}
+C {devices/lab_wire.sym} 2860 -30 0 0 {name=l8 sig_type=std_logic lab=VCASD}
+C {sky130_fd_pr/res_xhigh_po.sym} 3000 0 0 0 {name=RCAS W=0.35 L=70 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2980 0 0 0 {name=l9 sig_type=std_logic lab=VSS}
+T {about 400 k, corner
+near 200 khz} 3015 35 0 0 0.2 0.2 {}
+N 3000 30 3000 150 {lab=VCAS}
+N 3000 150 3300 150 {lab=VCAS}
+N 3300 150 3550 150 {lab=VCAS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 230 0 0 {name=CCAS model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+N 3300 150 3300 200 {lab=VCAS}
+N 3300 260 3300 500 {lab=VSS}
+T {2 pf, the cascode
+gate follows vss} 3315 265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4000 -400 0 0 {name=MO0 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 4020 -500 4020 -430 {lab=VRECT}
+N 4020 -400 4120 -400 {lab=VRECT}
+N 4120 -400 4120 -500 {lab=VRECT}
+N 4020 -370 4020 -250 {lab=IB_OTA}
+N 3980 -400 3980 -340 {lab=IB_OTA}
+N 3980 -340 4020 -340 {lab=IB_OTA}
+N 3850 -250 4020 -250 {lab=IB_OTA}
+N 4020 -250 4380 -250 {lab=IB_OTA}
+N 4380 -250 4380 -400 {lab=IB_OTA}
+T {bias diode, 1 ua} 4135 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4400 -400 0 0 {name=MO1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 4420 -500 4420 -430 {lab=VRECT}
+N 4420 -400 4520 -400 {lab=VRECT}
+N 4520 -400 4520 -500 {lab=VRECT}
+N 4420 -370 4420 370 {lab=NOD}
+T {1 ua copy} 4535 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4400 400 0 0 {name=MO2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 4420 430 4420 500 {lab=VSS}
+N 4420 400 4520 400 {lab=VSS}
+N 4520 400 4520 500 {lab=VSS}
+N 4380 400 4380 340 {lab=NOD}
+N 4380 340 4420 340 {lab=NOD}
+N 4420 0 4650 0 {lab=NOD}
+T {tail reference diode} 4535 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5100 -400 0 0 {name=MFL0 L=4 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 5080 -400 0 0 {name=l10 sig_type=std_logic lab=IB_OTA}
+N 5120 -500 5120 -430 {lab=VRECT}
+N 5120 -400 5220 -400 {lab=VRECT}
+N 5220 -400 5220 -500 {lab=VRECT}
+N 5120 -370 5120 70 {lab=GFL}
+T {floor leg on the unfiltered
+ota line, so the floor acts
+as soon as the bias starts} 5135 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5100 100 0 0 {name=MFL1 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 5080 100 5080 40 {lab=GFL}
+N 5080 40 5120 40 {lab=GFL}
+N 5120 100 5220 100 {lab=VSS}
+N 5220 100 5220 500 {lab=VSS}
+N 5120 130 5120 220 {lab=Z}
+C {devices/lab_wire.sym} 5120 175 1 0 {name=l11 sig_type=std_logic lab=Z}
+T {replica of the clamp
+gate-source drop} 4880 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5120 250 0 0 {name=RZ W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5100 250 0 0 {name=l12 sig_type=std_logic lab=VSS}
+N 5120 280 5120 500 {lab=VSS}
+T {sets the floor, dc
+current so high_po} 4880 280 0 0 0.2 0.2 {}
+N 5120 -100 5420 -100 {lab=GFL}
+N 5420 -100 5820 -100 {lab=GFL}
+N 5820 -100 6180 -100 {lab=GFL}
+C {devices/lab_wire.sym} 5270 -100 0 0 {name=l13 sig_type=std_logic lab=GFL}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5400 400 0 0 {name=MFD L=10 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 5380 400 0 0 {name=l14 sig_type=std_logic lab=VFILT}
+N 5420 -100 5420 370 {lab=GFL}
+N 5420 430 5420 500 {lab=VSS}
+N 5420 400 5520 400 {lab=VSS}
+N 5520 400 5520 500 {lab=VSS}
+T {weak, releases the floor
+once vfilt nears 1.1 v} 5535 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5800 400 0 0 {name=MFLEN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 5780 400 0 0 {name=l15 sig_type=std_logic lab=ENRB}
+N 5820 -100 5820 370 {lab=GFL}
+N 5820 430 5820 500 {lab=VSS}
+N 5820 400 5920 400 {lab=VSS}
+N 5920 400 5920 500 {lab=VSS}
+T {floor off while
+disabled} 5935 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6200 -100 0 0 {name=MFL2 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 6220 -130 6220 -500 {lab=VRECT}
+N 6220 -100 6320 -100 {lab=VSS}
+C {devices/lab_pin.sym} 6320 -100 0 1 {name=l16 sig_type=std_logic lab=VSS}
+N 6220 -70 6220 200 {lab=VSET}
+N 6220 200 6220 270 {lab=VSET}
+N 6220 200 6450 200 {lab=VSET}
+T {clamp, off once vset
+is above the floor} 6235 -40 0 0 0.2 0.2 {}
+C {devices/capa.sym} 6220 300 0 0 {name=CW2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+N 6220 330 6220 500 {lab=VSS}
+T {wire estimate} 6235 315 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6800 -250 0 0 {name=MLR L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 6780 -250 0 0 {name=l17 sig_type=std_logic lab=VSET}
+N 6820 -280 6820 -340 {lab=VREF}
+N 6820 -250 6920 -250 {lab=VREF}
+N 6920 -250 6920 -340 {lab=VREF}
+N 6820 -340 6920 -340 {lab=VREF}
+C {devices/lab_pin.sym} 6820 -340 0 0 {name=l18 sig_type=std_logic lab=VREF}
+N 6820 -220 6820 370 {lab=LX}
+T {mc replica at 1/25,
+own well on vref} 6835 -180 0 0 0.2 0.2 {}
+T {the ota drives vset up whenever the fvf cannot
+regulate (bias lines settling after enable, no
+headroom), so vset is held within one mc drop
+of vref} 7250 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6800 400 0 0 {name=MLD L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 6780 400 6780 340 {lab=LX}
+N 6780 340 6820 340 {lab=LX}
+N 6820 430 6820 500 {lab=VSS}
+N 6820 400 6920 400 {lab=VSS}
+N 6920 400 6920 500 {lab=VSS}
+T {replica diode} 6935 420 0 0 0.2 0.2 {}
+N 6820 250 7180 250 {lab=LX}
+N 7180 250 7180 400 {lab=LX}
+C {devices/lab_wire.sym} 7000 250 0 0 {name=l19 sig_type=std_logic lab=LX}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7200 400 0 0 {name=MLM L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 7220 430 7220 500 {lab=VSS}
+N 7220 400 7320 400 {lab=VSS}
+N 7320 400 7320 500 {lab=VSS}
+T {2x mirror, acts once mc
+falls to half its current} 7335 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7200 -400 0 0 {name=MLP L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 7180 -400 0 0 {name=l20 sig_type=std_logic lab=IB_OTA}
+N 7220 -500 7220 -430 {lab=VRECT}
+N 7220 -400 7320 -400 {lab=VRECT}
+N 7320 -400 7320 -500 {lab=VRECT}
+N 7220 -370 7220 370 {lab=LY}
+T {2 ua reference from the ota line} 7335 -480 0 0 0.2 0.2 {}
+N 7220 150 7620 150 {lab=LY}
+N 7620 150 7980 150 {lab=LY}
+N 7980 150 8380 150 {lab=LY}
+N 8380 150 8820 150 {lab=LY}
+C {devices/lab_wire.sym} 7400 150 0 0 {name=l21 sig_type=std_logic lab=LY}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7600 400 0 0 {name=MLY L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 7620 150 7620 370 {lab=LY}
+N 7580 400 7580 340 {lab=LY}
+N 7580 340 7620 340 {lab=LY}
+N 7620 430 7620 500 {lab=VSS}
+N 7620 400 7720 400 {lab=VSS}
+N 7720 400 7720 500 {lab=VSS}
+T {small and short,
+so ly moves fast} 7735 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8000 400 0 0 {name=MLC L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 7980 150 7980 400 {lab=LY}
+N 8020 370 8020 250 {lab=VSET}
+C {devices/lab_pin.sym} 8020 250 0 1 {name=l22 sig_type=std_logic lab=VSET}
+N 8020 430 8020 500 {lab=VSS}
+N 8020 400 8120 400 {lab=VSS}
+N 8120 400 8120 500 {lab=VSS}
+T {outpulls the ota
+on vset} 8135 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8400 400 0 0 {name=MLG L=0.5 W=50 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 8380 150 8380 400 {lab=LY}
+N 8420 370 8420 250 {lab=G}
+C {devices/lab_pin.sym} 8420 250 0 1 {name=l23 sig_type=std_logic lab=G}
+N 8420 430 8420 500 {lab=VSS}
+N 8420 400 8520 400 {lab=VSS}
+N 8520 400 8520 500 {lab=VSS}
+T {about 200 ua on the pass
+gate while mc is starved} 8535 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8800 400 0 0 {name=MLEN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 8780 400 0 0 {name=l24 sig_type=std_logic lab=ENRB}
+N 8820 150 8820 370 {lab=LY}
+N 8820 430 8820 500 {lab=VSS}
+N 8820 400 8920 400 {lab=VSS}
+N 8920 400 8920 500 {lab=VSS}
+T {limit off while
+disabled} 8935 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 9300 400 0 0 {name=MSETEN L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 9280 400 0 0 {name=l25 sig_type=std_logic lab=ENRB}
+N 9320 370 9320 250 {lab=VSET}
+C {devices/lab_pin.sym} 9320 250 0 1 {name=l26 sig_type=std_logic lab=VSET}
+N 9320 430 9320 500 {lab=VSS}
+N 9320 400 9420 400 {lab=VSS}
+N 9420 400 9420 500 {lab=VSS}
+T {vset to vss while
+disabled} 9435 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 9700 -400 0 0 {name=MGEN L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 9680 -400 0 0 {name=l27 sig_type=std_logic lab=ENR}
+N 9720 -500 9720 -430 {lab=VRECT}
+N 9720 -400 9820 -400 {lab=VRECT}
+N 9820 -400 9820 -500 {lab=VRECT}
+N 9720 -370 9720 -250 {lab=G}
+N 9720 -250 9720 -220 {lab=G}
+N 9720 -250 9900 -250 {lab=G}
+T {pass gate to the rail while disabled} 9835 -480 0 0 0.2 0.2 {}
+C {devices/capa.sym} 9720 -190 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+N 9720 -160 9720 500 {lab=VSS}
+T {wire estimate} 9735 -155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 10100 400 0 0 {name=MPD L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 10080 400 0 0 {name=l28 sig_type=std_logic lab=ENRB}
+N 10120 370 10120 250 {lab=VREF}
+C {devices/lab_pin.sym} 10120 250 0 1 {name=l29 sig_type=std_logic lab=VREF}
+N 10120 430 10120 500 {lab=VSS}
+N 10120 400 10220 400 {lab=VSS}
+N 10220 400 10220 500 {lab=VSS}
+T {weak vref discharge
+while disabled} 10235 420 0 0 0.2 0.2 {}
+N 10450 -150 10600 -150 {lab=SA}
+N 10600 -150 10600 -30 {lab=SA}
+C {sky130_fd_pr/res_xhigh_po.sym} 10600 0 0 0 {name=RSA W=0.35 L=35 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 10580 0 0 0 {name=l30 sig_type=std_logic lab=VSS}
+T {adaptive sink gate filter,
+no dc current} 10615 35 0 0 0.2 0.2 {}
+N 10600 30 10600 150 {lab=SAF}
+N 10600 150 10600 200 {lab=SAF}
+N 10600 150 10800 150 {lab=SAF}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 10600 230 0 0 {name=CSA model=cap_mim_m3_1 W=70.7 L=70.7 MF=1 spiceprefix=X}
+N 10600 260 10600 500 {lab=VSS}
+T {10 pf, adaptive bias only
+below the fvf crossover} 10615 265 0 0 0.2 0.2 {}
+N 11050 -430 11200 -430 {lab=VREF}
+N 11200 -430 11200 -350 {lab=VREF}
+C {sky130_fd_pr/res_high_po.sym} 11200 -320 0 0 {name=RD1 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11200 -240 0 0 {name=RD2 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11200 -160 0 0 {name=RD3 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11200 -80 0 0 {name=RD4 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11200 0 0 0 {name=RD5 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11200 80 0 0 {name=RD6 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11200 160 0 0 {name=RD7 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+N 11200 -290 11200 -270 {}
+N 11200 -210 11200 -190 {}
+N 11200 -130 11200 -110 {}
+N 11200 -50 11200 -30 {}
+N 11200 30 11200 50 {}
+N 11200 110 11200 130 {}
+N 11180 -320 11180 -240 {lab=VSS}
+N 11180 -240 11180 -160 {lab=VSS}
+N 11180 -160 11180 -80 {lab=VSS}
+N 11180 -80 11180 0 {lab=VSS}
+N 11180 0 11180 80 {lab=VSS}
+N 11180 80 11180 160 {lab=VSS}
+N 11180 160 11180 500 {lab=VSS}
+N 11200 190 11400 190 {lab=VFB}
+N 11400 190 11600 190 {lab=VFB}
+N 11400 190 11400 230 {lab=VFB}
+N 11400 230 11400 270 {lab=VFB}
+N 11400 230 11460 230 {lab=VFB}
+C {devices/capa.sym} 11400 300 0 0 {name=CW4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+N 11400 330 11400 500 {lab=VSS}
+T {wire estimate} 11415 315 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 11600 160 2 0 {name=RD8 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11600 80 2 0 {name=RD9 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11600 0 2 0 {name=RD10 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11600 -80 2 0 {name=RD11 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11600 -160 2 0 {name=RD12 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11600 -240 2 0 {name=RD13 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11600 -320 2 0 {name=RD14 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11600 -400 2 0 {name=RD15 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+N 11600 130 11600 110 {}
+N 11600 50 11600 30 {}
+N 11600 -30 11600 -50 {}
+N 11600 -110 11600 -130 {}
+N 11600 -190 11600 -210 {}
+N 11600 -270 11600 -290 {}
+N 11600 -350 11600 -370 {}
+N 11620 160 11620 80 {lab=VSS}
+N 11620 80 11620 0 {lab=VSS}
+N 11620 0 11620 -80 {lab=VSS}
+N 11620 -80 11620 -160 {lab=VSS}
+N 11620 -160 11620 -240 {lab=VSS}
+N 11620 -240 11620 -320 {lab=VSS}
+N 11620 -320 11620 -400 {lab=VSS}
+N 11620 160 11620 500 {lab=VSS}
+N 11600 -430 11850 -430 {}
+C {sky130_fd_pr/res_high_po.sym} 11850 -400 0 0 {name=RD16 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11850 -320 0 0 {name=RD17 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11850 -240 0 0 {name=RD18 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11850 -160 0 0 {name=RD19 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11850 -80 0 0 {name=RD20 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11850 0 0 0 {name=RD21 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11850 80 0 0 {name=RD22 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11850 160 0 0 {name=RD23 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+N 11850 -370 11850 -350 {}
+N 11850 -290 11850 -270 {}
+N 11850 -210 11850 -190 {}
+N 11850 -130 11850 -110 {}
+N 11850 -50 11850 -30 {}
+N 11850 30 11850 50 {}
+N 11850 110 11850 130 {}
+N 11830 -400 11830 -320 {lab=VSS}
+N 11830 -320 11830 -240 {lab=VSS}
+N 11830 -240 11830 -160 {lab=VSS}
+N 11830 -160 11830 -80 {lab=VSS}
+N 11830 -80 11830 0 {lab=VSS}
+N 11830 0 11830 80 {lab=VSS}
+N 11830 80 11830 160 {lab=VSS}
+N 11830 160 11830 500 {lab=VSS}
+N 11850 190 12100 190 {}
+C {sky130_fd_pr/res_high_po.sym} 12100 160 2 0 {name=RD24 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12100 80 2 0 {name=RD25 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12100 0 2 0 {name=RD26 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12100 -80 2 0 {name=RD27 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12100 -160 2 0 {name=RD28 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12100 -240 2 0 {name=RD29 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12100 -320 2 0 {name=RD30 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12100 -400 2 0 {name=RD31 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+N 12100 130 12100 110 {}
+N 12100 50 12100 30 {}
+N 12100 -30 12100 -50 {}
+N 12100 -110 12100 -130 {}
+N 12100 -190 12100 -210 {}
+N 12100 -270 12100 -290 {}
+N 12100 -350 12100 -370 {}
+N 12120 160 12120 80 {lab=VSS}
+N 12120 80 12120 0 {lab=VSS}
+N 12120 0 12120 -80 {lab=VSS}
+N 12120 -80 12120 -160 {lab=VSS}
+N 12120 -160 12120 -240 {lab=VSS}
+N 12120 -240 12120 -320 {lab=VSS}
+N 12120 -320 12120 -400 {lab=VSS}
+N 12120 160 12120 500 {lab=VSS}
+N 12100 -430 12350 -430 {}
+C {sky130_fd_pr/res_high_po.sym} 12350 -400 0 0 {name=RD32 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12350 -320 0 0 {name=RD33 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12350 -240 0 0 {name=RD34 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12350 -160 0 0 {name=RD35 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12350 -80 0 0 {name=RD36 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12350 0 0 0 {name=RD37 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12350 80 0 0 {name=RD38 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12350 160 0 0 {name=RD39 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12350 240 0 0 {name=RD40 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+N 12350 -370 12350 -350 {}
+N 12350 -290 12350 -270 {}
+N 12350 -210 12350 -190 {}
+N 12350 -130 12350 -110 {}
+N 12350 -50 12350 -30 {}
+N 12350 30 12350 50 {}
+N 12350 110 12350 130 {}
+N 12350 190 12350 210 {}
+N 12350 270 12350 500 {lab=VSS}
+N 12330 -400 12330 -320 {lab=VSS}
+N 12330 -320 12330 -240 {lab=VSS}
+N 12330 -240 12330 -160 {lab=VSS}
+N 12330 -160 12330 -80 {lab=VSS}
+N 12330 -80 12330 0 {lab=VSS}
+N 12330 0 12330 80 {lab=VSS}
+N 12330 80 12330 160 {lab=VSS}
+N 12330 160 12330 240 {lab=VSS}
+N 12330 240 12330 500 {lab=VSS}
+T {forty equal units, vfb
+is tapped 7 down, so
+vref = 40/33 of vfilt
+(1.212 x)} 12560 -300 0 0 0.2 0.2 {}
