@@ -256,16 +256,16 @@ T {fvf diode low
 while disabled} 4230 50 0 0 0.2 0.2 {}
 N 4020 -200 4400 -200 {lab=YP}
 C {devices/lab_wire.sym} 4300 -200 0 0 {name=l20 sig_type=std_logic lab=YP}
-C {sky130_fd_pr/res_xhigh_po.sym} 4400 -170 0 0 {name=RF W=0.35 L=200 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 4400 -170 0 0 {name=RF W=0.35 L=67 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4380 -170 0 0 {name=l21 sig_type=std_logic lab=VSS}
-T {about 1.1 meg,
+T {about 370 k,
 no dc current} 4415 -135 0 0 0.2 0.2 {}
 N 4400 -140 4400 20 {lab=YF}
 N 4400 20 4400 100 {lab=YF}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 130 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 N 4400 160 4400 500 {lab=VSS}
 T {about 2 pf, corner
-near 70 khz} 4415 175 0 0 0.2 0.2 {}
+near 210 khz} 4415 175 0 0 0.2 0.2 {}
 N 4400 20 4580 20 {lab=YF}
 N 4580 20 4580 50 {lab=YF}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4560 80 0 0 {name=MNE3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
