@@ -20,8 +20,8 @@ C {devices/opin.sym} 2300 150 0 0 {name=p13 lab=BN}
 C {devices/opin.sym} 3550 150 0 0 {name=p14 lab=VCAS}
 C {devices/ipin.sym} 10450 -150 0 0 {name=p15 lab=SA}
 C {devices/opin.sym} 10800 150 0 0 {name=p16 lab=SAF}
-N -500 -500 12850 -500 {lab=VRECT}
-N -500 500 12850 500 {lab=VSS}
+N -500 -500 12900 -500 {lab=VRECT}
+N -500 500 12900 500 {lab=VSS}
 T {fvf bias line} -100 -580 0 0 0.3 0.3 {}
 T {fold cascode bias} 2550 -580 0 0 0.3 0.3 {}
 T {ota bias} 3850 -580 0 0 0.3 0.3 {}
@@ -63,13 +63,13 @@ N 820 -400 820 -500 {lab=VRECT}
 N 720 -370 720 -100 {lab=BP}
 T {holds the pmos bias
 off while disabled} 740 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -400 0 0 {name=MB1 L=4 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -400 0 0 {name=MB1 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 1120 -500 1120 -430 {lab=VRECT}
 N 1120 -400 1220 -400 {lab=VRECT}
 N 1220 -400 1220 -500 {lab=VRECT}
 N 1120 -370 1120 370 {lab=NBD}
-T {4 ua into the sink diode} 1235 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 400 0 0 {name=MB2 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {2 ua into the sink diode} 1235 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 400 0 0 {name=MB2 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 1120 430 1120 500 {lab=VSS}
 N 1120 400 1220 400 {lab=VSS}
 N 1220 400 1220 500 {lab=VSS}
@@ -330,13 +330,13 @@ T {10 pf, adaptive bias only
 below the fvf crossover} 10615 265 0 0 0.2 0.2 {}
 N 11050 -430 11200 -430 {lab=VREF}
 N 11200 -430 11200 -350 {lab=VREF}
-C {sky130_fd_pr/res_high_po.sym} 11200 -320 0 0 {name=RD1 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11200 -240 0 0 {name=RD2 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11200 -160 0 0 {name=RD3 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11200 -80 0 0 {name=RD4 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11200 0 0 0 {name=RD5 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11200 80 0 0 {name=RD6 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11200 160 0 0 {name=RD7 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11200 -320 0 0 {name=RD1 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11200 -240 0 0 {name=RD2 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11200 -160 0 0 {name=RD3 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11200 -80 0 0 {name=RD4 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11200 0 0 0 {name=RD5 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11200 80 0 0 {name=RD6 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11200 160 0 0 {name=RD7 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
 N 11200 -290 11200 -270 {}
 N 11200 -210 11200 -190 {}
 N 11200 -130 11200 -110 {}
@@ -358,14 +358,14 @@ N 11400 230 11460 230 {lab=VFB}
 C {devices/capa.sym} 11400 300 0 0 {name=CW4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 N 11400 330 11400 500 {lab=VSS}
 T {wire estimate} 11415 315 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 11600 160 2 0 {name=RD8 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11600 80 2 0 {name=RD9 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11600 0 2 0 {name=RD10 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11600 -80 2 0 {name=RD11 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11600 -160 2 0 {name=RD12 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11600 -240 2 0 {name=RD13 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11600 -320 2 0 {name=RD14 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11600 -400 2 0 {name=RD15 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11600 160 2 0 {name=RD8 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11600 80 2 0 {name=RD9 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11600 0 2 0 {name=RD10 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11600 -80 2 0 {name=RD11 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11600 -160 2 0 {name=RD12 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11600 -240 2 0 {name=RD13 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11600 -320 2 0 {name=RD14 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11600 -400 2 0 {name=RD15 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
 N 11600 130 11600 110 {}
 N 11600 50 11600 30 {}
 N 11600 -30 11600 -50 {}
@@ -382,14 +382,14 @@ N 11620 -240 11620 -320 {lab=VSS}
 N 11620 -320 11620 -400 {lab=VSS}
 N 11620 160 11620 500 {lab=VSS}
 N 11600 -430 11850 -430 {}
-C {sky130_fd_pr/res_high_po.sym} 11850 -400 0 0 {name=RD16 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11850 -320 0 0 {name=RD17 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11850 -240 0 0 {name=RD18 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11850 -160 0 0 {name=RD19 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11850 -80 0 0 {name=RD20 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11850 0 0 0 {name=RD21 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11850 80 0 0 {name=RD22 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11850 160 0 0 {name=RD23 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11850 -400 0 0 {name=RD16 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11850 -320 0 0 {name=RD17 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11850 -240 0 0 {name=RD18 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11850 -160 0 0 {name=RD19 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11850 -80 0 0 {name=RD20 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11850 0 0 0 {name=RD21 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11850 80 0 0 {name=RD22 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 11850 160 0 0 {name=RD23 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
 N 11850 -370 11850 -350 {}
 N 11850 -290 11850 -270 {}
 N 11850 -210 11850 -190 {}
@@ -406,14 +406,14 @@ N 11830 0 11830 80 {lab=VSS}
 N 11830 80 11830 160 {lab=VSS}
 N 11830 160 11830 500 {lab=VSS}
 N 11850 190 12100 190 {}
-C {sky130_fd_pr/res_high_po.sym} 12100 160 2 0 {name=RD24 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12100 80 2 0 {name=RD25 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12100 0 2 0 {name=RD26 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12100 -80 2 0 {name=RD27 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12100 -160 2 0 {name=RD28 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12100 -240 2 0 {name=RD29 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12100 -320 2 0 {name=RD30 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12100 -400 2 0 {name=RD31 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12100 160 2 0 {name=RD24 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12100 80 2 0 {name=RD25 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12100 0 2 0 {name=RD26 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12100 -80 2 0 {name=RD27 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12100 -160 2 0 {name=RD28 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12100 -240 2 0 {name=RD29 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12100 -320 2 0 {name=RD30 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12100 -400 2 0 {name=RD31 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
 N 12100 130 12100 110 {}
 N 12100 50 12100 30 {}
 N 12100 -30 12100 -50 {}
@@ -430,15 +430,15 @@ N 12120 -240 12120 -320 {lab=VSS}
 N 12120 -320 12120 -400 {lab=VSS}
 N 12120 160 12120 500 {lab=VSS}
 N 12100 -430 12350 -430 {}
-C {sky130_fd_pr/res_high_po.sym} 12350 -400 0 0 {name=RD32 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12350 -320 0 0 {name=RD33 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12350 -240 0 0 {name=RD34 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12350 -160 0 0 {name=RD35 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12350 -80 0 0 {name=RD36 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12350 0 0 0 {name=RD37 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12350 80 0 0 {name=RD38 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12350 160 0 0 {name=RD39 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12350 240 0 0 {name=RD40 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12350 -400 0 0 {name=RD32 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12350 -320 0 0 {name=RD33 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12350 -240 0 0 {name=RD34 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12350 -160 0 0 {name=RD35 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12350 -80 0 0 {name=RD36 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12350 0 0 0 {name=RD37 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12350 80 0 0 {name=RD38 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12350 160 0 0 {name=RD39 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12350 240 0 0 {name=RD40 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
 N 12350 -370 12350 -350 {}
 N 12350 -290 12350 -270 {}
 N 12350 -210 12350 -190 {}
@@ -457,7 +457,7 @@ N 12330 0 12330 80 {lab=VSS}
 N 12330 80 12330 160 {lab=VSS}
 N 12330 160 12330 240 {lab=VSS}
 N 12330 240 12330 500 {lab=VSS}
-T {forty equal units, vfb
-is tapped 7 down, so
-vref = 40/33 of vfilt
+T {40 equal units, 560 k
+in all, vfb tapped 7 down,
+so vref = 40/33 of vfilt
 (1.212 x)} 12560 -300 0 0 0.2 0.2 {}
