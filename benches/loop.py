@@ -11,17 +11,20 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import tian  # noqa: E402
 
-# figure, subcircuit, net, path of the probe in the bench, instance when the
-# net is a port that the probe splits in zarin_vref
+# figure, subcircuit, net, path of the probe in the bench, and the instance
+# and parent subcircuit when the net is a port that the probe splits on both
+# sides of the boundary
 #
 # VBG is split across the bandgap's boundary because the bandgap runs from
 # VREF: with only the core cut, VBG -> VFILT -> VREF -> output stage -> VBG
 # stays closed, is positive at low frequency and leaves right-half-plane
-# poles in the return ratio.
+# poles in the return ratio. VSET and G are split across the RLDO core's
+# boundary so that the limiter and floor in the schematic leaf stay on the
+# load side, and so that the drawn core can be its extraction.
 LOOPS = [
-    ("bg", "vref_bandgap", "VBG", "xh.xdut", "xbandgap"),
-    ("rldo", "vref_rldo", "VSET", "xh.xdut.xrldo", None),
-    ("fvf", "vref_rldo", "G", "xh.xdut.xrldo", None),
+    ("bg", "vref_bandgap", "VBG", "xh.xdut", "xbandgap", "zarin_vref"),
+    ("rldo", "vref_rldo_core", "VSET", "xh.xdut.xrldo", "xcore", "vref_rldo"),
+    ("fvf", "vref_rldo_core", "G", "xh.xdut.xrldo", "xcore", "vref_rldo"),
 ]
 
 SPICEINIT = """set num_threads=1
@@ -53,9 +56,10 @@ def environment(name, default=None):
 def build_deck(header, netlist_text, tmode, iload):
     cells = netlist_text
     top = (ROOT / "spice" / "zarin_vref.spice").read_text()
-    for tag, subckt, net, _, instance in LOOPS:
+    top += (ROOT / "spice" / "vref_rldo.spice").read_text()
+    for tag, subckt, net, _, instance, parent in LOOPS:
         if instance:
-            cells, top = tian.split_port(cells, subckt, net, top, "zarin_vref", instance, tag)
+            cells, top = tian.split_port(cells, subckt, net, top, parent, instance, tag)
         else:
             cells, _ = tian.split_net(cells, subckt, net, tag)
     parts = [
@@ -74,7 +78,7 @@ def build_deck(header, netlist_text, tmode, iload):
         "let vref_op = v(vref)",
         'echo "vref_op_v = $&vref_op"',
     ]
-    parts += tian.control_lines([(tag, path, net.lower()) for tag, _, net, path, _ in LOOPS], 0.1, 1e9, 50)
+    parts += tian.control_lines([(tag, path, net.lower()) for tag, _, net, path, *_ in LOOPS], 0.1, 1e9, 50)
     parts += [".endc", ".end", ""]
     return "\n".join(parts)
 

@@ -1,5 +1,6 @@
 zarin_vref start-up from rail ramps, enable pulse and late logic supply
 .include $ROOT/spice/zarin_vref.spice
+.include $ROOT/spice/vref_rldo.spice
 .include $ROOT/benches/harness.spice
 
 .param trail={ramp} tdig={vdig_delay} tpulse={en_pulse}

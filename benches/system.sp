@@ -1,5 +1,6 @@
 zarin_vref whole chain from a rail ramp with ripple
 .include $ROOT/spice/zarin_vref.spice
+.include $ROOT/spice/vref_rldo.spice
 .include $ROOT/benches/harness.spice
 
 .param fripple=13.56meg tramp=10u
@@ -26,23 +27,40 @@ brc rc 0 v = v(vrect) * cos(2*pi*fripple*time)
 .tran 1n 110u 0 3n
 
 .control
-save v(vref) v(vrect) v(vs) v(vc) v(rs) v(rc)
+save v(vref) v(vrect) v(vs) v(vc) v(rs) v(rc) v(xh.xdut.vbg) v(xh.xdut.vfilt) v(xh.xdut.xbias.yo)
 run
+
+* start-up: bias core, VREF at its floor, the floor's level while the
+* bandgap and filter come up, and the bandgap's overshoot
+meas tran bias_on when v(xh.xdut.xbias.yo)=0.5 rise=1
+meas tran floor_on when v(vref)=1.25 rise=1
+meas tran filter_on when v(xh.xdut.vfilt)=1.1 rise=1
+let floor_delay_us = (floor_on - bias_on) * 1e6
+let floor_from = floor_on + 0.5u
+meas tran floor_v min v(vref) from=$&floor_from to=$&filter_on
+meas tran vbg_peak max v(xh.xdut.vbg) from=0 to=100u
+meas tran vbg_final avg v(xh.xdut.vbg) from=100u to=110u
+let vbg_overshoot_pct = (vbg_peak / vbg_final - 1) * 100
+echo "floor_delay_us = $&floor_delay_us"
+echo "vbg_overshoot_pct = $&vbg_overshoot_pct"
+
+* settling and the ripple tone over 100 periods; the integrals come from a
+* 1 ns grid so that only the figures are printed
 meas tran vref_40u avg v(vref) from=39.63u to=40.37u
 meas tran vref_final avg v(vref) from=100u to=110u
-meas tran ref_s integ v(vs) from=102u to=109.3746u
-meas tran ref_c integ v(vc) from=102u to=109.3746u
-meas tran rail_s integ v(rs) from=102u to=109.3746u
-meas tran rail_c integ v(rc) from=102u to=109.3746u
-let ref_amp = sqrt(ref_s^2 + ref_c^2)
-let rail_amp = sqrt(rail_s^2 + rail_c^2)
-let rejection = 20 * log10(rail_amp / ref_amp)
 let settle = abs(vref_40u / vref_final - 1) * 100
-let good = abs(vref_final / 1.5 - 1) lt 0.03
-let rail_pp_mv = rail_amp * 2 / 7.3746u * 2 * 1000
-echo "vref_final_v = $&vref_final"
+set settle = $&settle
+set vref_final = $&vref_final
+linearize v(vs) v(vc) v(rs) v(rc)
+let first = 102000
+let last = 109374
+let ref_amp = sqrt(mean(v(vs)[first,last])^2 + mean(v(vc)[first,last])^2)
+let rail_amp = sqrt(mean(v(rs)[first,last])^2 + mean(v(rc)[first,last])^2)
+let rejection = 20 * log10(rail_amp / ref_amp)
+let good = abs($vref_final / 1.5 - 1) lt 0.03
+let rail_pp_mv = rail_amp * 4 * 1000
 echo "rail_ripple_mv = $&rail_pp_mv"
-echo "settle_err_pct = $&settle"
+echo "settle_err_pct = $settle"
 if good
   echo "rejection_db = $&rejection"
 else

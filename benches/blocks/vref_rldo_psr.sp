@@ -1,4 +1,5 @@
 vref_rldo rail rejection
+.include $ROOT/spice/vref_rldo.spice
 .param iload=0
 
 vsrc src 0 dc {vdd} ac 1
@@ -16,7 +17,7 @@ vadc vref adc 0
 iadc adc 0 {iload}
 
 .control
-save all @m.xdut.xmp.msky130_fd_pr__pfet_g5v0d10v5[gds] @m.xdut.xmc.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmd.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmc.msky130_fd_pr__pfet_g5v0d10v5[gm] @m.xdut.xmp.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]
+save all @m.xdut.xcore.xmp.msky130_fd_pr__pfet_g5v0d10v5[gds] @m.xdut.xcore.xmc.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcore.xmc.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xcore.xmd.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xcore.xmc.msky130_fd_pr__pfet_g5v0d10v5[gm] @m.xdut.xcore.xmp.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcore.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]
 op
 let vref_op = v(vref)
 set vok = 0
@@ -25,12 +26,12 @@ if abs(vref_op / 1.5 - 1) lt 0.03
 end
 let vg = v(xdut.g)
 let vset = v(xdut.vset)
-let mc_margin = v(vref) - v(xdut.f) - abs(@m.xdut.xmc.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let mp_margin = v(vrect) - v(vref) - abs(@m.xdut.xmp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let gds_mp_ms = @m.xdut.xmp.msky130_fd_pr__pfet_g5v0d10v5[gds] * 1e3
-let imc_ua = abs(@m.xdut.xmc.msky130_fd_pr__pfet_g5v0d10v5[id]) * 1e6
-let imd_ua = abs(@m.xdut.xmd.msky130_fd_pr__pfet_g5v0d10v5[id]) * 1e6
-let gmc_ms = @m.xdut.xmc.msky130_fd_pr__pfet_g5v0d10v5[gm] * 1e3
+let mc_margin = v(vref) - v(xdut.f) - abs(@m.xdut.xcore.xmc.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let mp_margin = v(vrect) - v(vref) - abs(@m.xdut.xcore.xmp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let gds_mp_ms = @m.xdut.xcore.xmp.msky130_fd_pr__pfet_g5v0d10v5[gds] * 1e3
+let imc_ua = abs(@m.xdut.xcore.xmc.msky130_fd_pr__pfet_g5v0d10v5[id]) * 1e6
+let imd_ua = abs(@m.xdut.xcore.xmd.msky130_fd_pr__pfet_g5v0d10v5[id]) * 1e6
+let gmc_ms = @m.xdut.xcore.xmc.msky130_fd_pr__pfet_g5v0d10v5[gm] * 1e3
 let iq_ua = (-i(vsrc) - 20m - i(vadc)) * 1e6
 echo "vref_v = $&vref_op"
 echo "vg_v = $&vg"

@@ -1,4 +1,5 @@
 vref_rldo start-up, floor and disable
+.include $ROOT/spice/vref_rldo.spice
 .param iload=0
 
 vsrc src 0 pwl(0 0 10u {vdd})

@@ -1,4 +1,5 @@
 vref_rldo neighbour load step
+.include $ROOT/spice/vref_rldo.spice
 .param iload=0
 
 vsrc src 0 {vdd}
