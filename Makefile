@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := vref_lshift vref_bias vref_bandgap vref_filter vref_rldo vref_decap vref_testmux
+CELLS := vref_lshift vref_bias vref_bandgap vref_filter vref_rldo vref_rldo_core vref_decap vref_testmux
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist schematics sim test clean
@@ -21,7 +21,7 @@ build/netlist/%.spice: xschem/%.sch
 
 # run by hand after editing a generator, since netlist reads the committed schematics
 schematics:
-	@for cell in $(CELLS); do $(PYTHON) xschem/gen/$$cell.py || exit 1; done
+	@for cell in $(CELLS); do test ! -f xschem/gen/$$cell.py || $(PYTHON) xschem/gen/$$cell.py || exit 1; done
 
 clean:
 	rm -rf build

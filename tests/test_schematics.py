@@ -25,7 +25,10 @@ def test_cells_match_makefile():
     assert CELLS == sorted(makefile_cells())
 
 
-@pytest.mark.parametrize("cell", CELLS)
+GENERATED = sorted(path.stem for path in GENERATORS.glob("*.py") if path.stem != "sheet")
+
+
+@pytest.mark.parametrize("cell", GENERATED)
 def test_schematic_matches_generator(cell, tmp_path):
     generator = GENERATORS / f"{cell}.py"
     committed = XSCHEM / f"{cell}.sch"
