@@ -1,12 +1,14 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := vref_lshift vref_bias vref_bandgap vref_filter vref_rldo vref_rldo_core vref_decap vref_testmux
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics sim test clean
+.PHONY: all netlist layout plot schematics sim test clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -18,6 +20,18 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $< >$$home/log 2>&1; \
 	status=$$?; rm -rf $$home; test $$status -eq 0 && test -s $@ && grep -q '^\.subckt $*' $@ \
 	  || { echo "netlisting $< failed"; rm -f $@; exit 1; }
+
+layout: build/layout/vref_rldo_core.gds
+
+# magic writes the generated device cells into its working folder, so it runs in an empty one
+build/layout/vref_rldo_core.gds: layout/vref_rldo_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vref_rldo_core.tcl \
+	  >magic.log 2>&1 </dev/null; test -s vref_rldo_core.gds \
+	  || { echo "layout script failed, see build/layout/magic.log"; exit 1; }
+
+plot: build/layout/vref_rldo_core.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/vref_rldo_core.png
 
 # run by hand after editing a generator, since netlist reads the committed schematics
 schematics:
@@ -31,7 +45,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 sim: netlist
 	signoff sim signoff/zarin_vref.toml system --corner tt --at vdd=2.2 --at temp=27 --at iload=1.5m
 
-test: netlist
+test: netlist layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
