@@ -13,12 +13,12 @@ C {devices/ipin.sym} 300 260 0 0 {name=p6 lab=NOD}
 C {devices/iopin.sym} 900 -80 3 0 {name=p7 lab=VSET}
 C {devices/iopin.sym} 1200 -300 0 1 {name=p8 lab=G}
 C {devices/ipin.sym} 1000 260 0 0 {name=p9 lab=BN}
-C {devices/ipin.sym} 1200 100 0 0 {name=p10 lab=VCAS}
+C {devices/ipin.sym} 1240 40 0 0 {name=p10 lab=VCAS}
 C {devices/ipin.sym} 1000 100 0 0 {name=p11 lab=ENR}
-C {devices/iopin.sym} 2100 190 0 0 {name=p12 lab=SA}
+C {devices/iopin.sym} 2200 190 0 0 {name=p12 lab=SA}
 C {devices/ipin.sym} 1600 260 0 1 {name=p13 lab=SAF}
-N 0 -500 2000 -500 {lab=VRECT}
-N 0 500 2000 500 {lab=VSS}
+N 0 -500 2200 -500 {lab=VRECT}
+N 0 500 2200 500 {lab=VSS}
 T {ota} 80 -460 0 0 0.4 0.4 {}
 T {folded flipped-voltage-follower stage} 1080 -460 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -300 0 1 {name=M5 L=10 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -78,15 +78,16 @@ C {devices/lab_pin.sym} 780 100 0 1 {name=l10 lab=VSS}
 N 780 -270 780 70 {lab=VSET}
 N 780 130 780 500 {lab=VSS}
 N 700 100 740 100 {lab=O3}
-C {devices/lab_pin.sym} 700 100 0 0 {name=l11 lab=O3}
+N 700 100 700 150 {lab=O3}
+C {devices/lab_pin.sym} 700 150 0 0 {name=l11 lab=O3}
 T {matched to m7} 800 140 0 0 0.2 0.2 {}
 N 780 0 1000 0 {lab=VSET}
 N 900 -80 900 0 {lab=VSET}
 N 900 0 900 170 {lab=VSET}
 N 900 230 900 500 {lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=CC[13:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-T {14 units of 30 x 30 um, 25 pf,} 920 190 0 0 0.2 0.2 {}
-T {dominant pole of the outer loop} 920 210 0 0 0.2 0.2 {}
+T {14 units of 30 x 30 um, 25 pf,} 910 380 0 0 0.2 0.2 {}
+T {dominant pole of the outer loop} 910 400 0 0 0.2 0.2 {}
 N 1000 0 1000 -100 {lab=VSET}
 N 1000 -100 1080 -100 {lab=VSET}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -100 0 0 {name=MC L=0.5 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -111,7 +112,8 @@ C {devices/lab_wire.sym} 1220 180 0 0 {name=l29 lab=F}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 100 0 0 {name=MF L=0.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 100 0 1 {name=l16 lab=VSS}
 N 1320 130 1320 180 {lab=F}
-N 1200 100 1280 100 {lab=VCAS}
+N 1240 100 1280 100 {lab=VCAS}
+N 1240 40 1240 100 {lab=VCAS}
 T {common gate, wide for low vgs} 1340 40 0 0 0.2 0.2 {}
 N 1320 70 1320 -270 {lab=G}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 260 0 1 {name=MSK2 L=2 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -157,12 +159,12 @@ N 1740 260 1740 190 {lab=SA}
 N 1740 190 1820 190 {lab=SA}
 N 1820 290 1820 500 {lab=VSS}
 T {adaptive sink diode} 1700 340 0 0 0.2 0.2 {}
-N 1820 190 1980 190 {lab=SA}
-N 1980 190 2100 190 {lab=SA}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 260 0 1 {name=MSK3 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1980 260 0 0 {name=l23 lab=VSS}
-N 1980 190 1980 230 {lab=SA}
-N 1980 290 1980 500 {lab=VSS}
-N 2020 260 2060 260 {lab=BN}
-C {devices/lab_pin.sym} 2060 260 0 1 {name=l24 lab=BN}
-T {offset, no adaptive sink at light load} 1900 340 0 0 0.2 0.2 {}
+N 1820 190 2080 190 {lab=SA}
+N 2080 190 2200 190 {lab=SA}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 260 0 1 {name=MSK3 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 260 0 0 {name=l23 lab=VSS}
+N 2080 190 2080 230 {lab=SA}
+N 2080 290 2080 500 {lab=VSS}
+N 2120 260 2160 260 {lab=BN}
+C {devices/lab_pin.sym} 2160 260 0 1 {name=l24 lab=BN}
+T {offset, no adaptive sink at light load} 2000 340 0 0 0.2 0.2 {}
