@@ -75,7 +75,7 @@ proc place {name type x y width length fingers} {
 #
 # Each row of devices has a channel of metal3 tracks below it, the first one
 # on the ring line as the row's body rail. Terminals drop to their track on
-# metal2, one slot of 0.9 um for each drop along the device.
+# metal2, one slot of 0.55 um for each drop along the device.
 proc channel {floor nets} {
     global tracks reach
     set tracks [dict create]
@@ -92,7 +92,7 @@ proc hook {name terminals net} {
     global device tracks reach
     set slot [dict get $device($name) slot]
     dict set device($name) slot [expr {$slot + 1}]
-    set x [expr {[dict get $device($name) left] + 0.5 + 0.9 * $slot}]
+    set x [expr {[dict get $device($name) left] + 0.35 + 0.55 * $slot}]
     if {$x > [dict get $device($name) right] - 0.3} {
         error "$name is too narrow for another drop"
     }
