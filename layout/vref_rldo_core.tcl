@@ -2,7 +2,7 @@ snap internal
 load vref_rldo_core
 cellname delete (UNNAMED)
 
-set ports {VRECT VSS VREF VFB VFILT NOD VSET G BN VCAS ENR SA SAF}
+set ports {VRECT VSS VREF VFB VFILT NOD VSET G BN VCAS ENR SA SAF F}
 
 # nets that several channels share run on vertical metal4 at the left edge,
 # VSET last because its capacitor bus leaves the spine to the right
@@ -232,7 +232,7 @@ hook MSW D FC; hook MSW G ENR; hook MSW S F; body MSW VSS
 set mf_w 100; set mf_l 0.5; set mf_nf 10
 set x [place MF nfet $x $base $mf_w $mf_l $mf_nf]
 hook MF D G; hook MF G VCAS; hook MF S F; body MF VSS
-set msk0_w 80; set msk0_l 2; set msk0_nf 8
+set msk0_w 100; set msk0_l 2; set msk0_nf 10
 set x [place MSK0 nfet $x $base $msk0_w $msk0_l $msk0_nf]
 hook MSK0 D F; hook MSK0 G BN; hook MSK0 S VSS; body MSK0 VSS
 set msk1_w 200; set msk1_l 2; set msk1_nf 20
@@ -241,9 +241,6 @@ hook MSK1 {G D} SA; hook MSK1 S VSS; body MSK1 VSS
 set msk2_w 200; set msk2_l 2; set msk2_nf 20
 set x [place MSK2 nfet $x $base $msk2_w $msk2_l $msk2_nf]
 hook MSK2 D F; hook MSK2 G SAF; hook MSK2 S VSS; body MSK2 VSS
-set msk3_w 16; set msk3_l 2; set msk3_nf 2
-set x [place MSK3 nfet $x $base $msk3_w $msk3_l $msk3_nf]
-hook MSK3 D SA; hook MSK3 G BN; hook MSK3 S VSS; body MSK3 VSS
 close_channel
 
 # ota loads and output mirror, each pair as ABBA
@@ -260,35 +257,15 @@ foreach {unit gate drain} {M5A O1 O3 M6A O2 VSET M6B O2 VSET M5B O1 O3} {
 }
 close_channel
 
-# pass-gate diode, sense copy, bootstrap and control device
+# pass-gate diode, sense copy and control device
 set base [channel [expr {$ceiling + 1}] {VRECT G SA VSET FC VREF}]
 set x $start
-set md_w 200; set md_l 1.5; set md_nf 10
+set md_w 200; set md_l 2; set md_nf 10
 set x [place MD pfet $x $base $md_w $md_l $md_nf]
 hook MD {G D} G; hook MD S VRECT; body MD VRECT
-set ms_w 194; set ms_l 1.5; set ms_nf 10
+set ms_w 194; set ms_l 2; set ms_nf 10
 set x [place MS pfet $x $base $ms_w $ms_l $ms_nf]
 hook MS G G; hook MS D SA; hook MS S VRECT; body MS VRECT
-
-# the bootstrap capacitor drops to its tracks on metal4
-set cb_side 25
-set y [expr {$base + 2.5}]
-box values [u $x] [u $y] [u $x] [u $y]
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CB w $cb_side l $cb_side
-select cell CB
-set bounds [box values]
-lassign [measure $bounds mimcc] left bottom right top
-set middle [expr {($left + $right) / 2}]
-rect m4 [expr {$middle - 1}] $base [expr {$middle + 1}] [expr {$bottom + 1}]
-via 3 $middle $base
-dict lappend reach VRECT $middle
-lassign [measure $bounds via3] left bottom right top
-set middle [expr {($left + $right) / 2}]
-rect m4 [expr {$middle - 0.5}] [dict get $tracks G] [expr {$middle + 0.5}] [expr {$bottom + 0.5}]
-via 3 $middle [dict get $tracks G]
-dict lappend reach G $middle
-set ceiling [expr {max($ceiling, [lindex $bounds 3] / 200.0)}]
-set x [expr {[lindex $bounds 2] / 200.0 + 4}]
 
 # MC's ring is its own n-well and goes to VREF, its source
 set mc_w 400; set mc_l 0.5; set mc_nf 40
@@ -297,9 +274,9 @@ hook MC G VSET; hook MC D FC; hook MC S VREF; body MC VREF
 close_channel
 
 # pass device in rows, every drain finger on the VREF strap
-set mp_units 12
+set mp_units 10
 set mp_per_row 4
-set mp_w 400; set mp_l 3; set mp_nf 20
+set mp_w 400; set mp_l 2.5; set mp_nf 20
 for {set unit 0} {$unit < $mp_units} {incr unit} {
     if {$unit % $mp_per_row == 0} {
         if {$unit > 0} {close_channel}

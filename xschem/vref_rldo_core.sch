@@ -15,10 +15,11 @@ C {devices/iopin.sym} 1200 -300 0 1 {name=p8 lab=G}
 C {devices/ipin.sym} 1000 260 0 0 {name=p9 lab=BN}
 C {devices/ipin.sym} 1240 40 0 0 {name=p10 lab=VCAS}
 C {devices/ipin.sym} 1000 100 0 0 {name=p11 lab=ENR}
-C {devices/iopin.sym} 2200 190 0 0 {name=p12 lab=SA}
+C {devices/iopin.sym} 1960 190 0 0 {name=p12 lab=SA}
 C {devices/ipin.sym} 1600 260 0 1 {name=p13 lab=SAF}
-N 0 -500 2200 -500 {lab=VRECT}
-N 0 500 2200 500 {lab=VSS}
+C {devices/iopin.sym} 1400 130 0 0 {name=p14 lab=F}
+N 0 -500 2000 -500 {lab=VRECT}
+N 0 500 2000 500 {lab=VSS}
 T {ota} 80 -460 0 0 0.4 0.4 {}
 T {folded flipped-voltage-follower stage} 1080 -460 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -300 0 1 {name=M5 L=10 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -102,13 +103,14 @@ C {devices/lab_pin.sym} 1120 100 0 1 {name=l14 lab=VSS}
 N 1000 100 1080 100 {lab=ENR}
 T {cuts the fold while disabled} 1020 150 0 0 0.2 0.2 {}
 N 1120 130 1120 230 {lab=F}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 260 0 0 {name=MSK0 L=2 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 260 0 0 {name=MSK0 L=2 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 260 0 1 {name=l15 lab=VSS}
 N 1000 260 1080 260 {lab=BN}
 N 1120 290 1120 500 {lab=VSS}
-T {fixed fold sink, 10x the bias diode} 1020 340 0 0 0.2 0.2 {}
+T {fixed fold sink} 1020 340 0 0 0.2 0.2 {}
 N 1120 180 1480 180 {lab=F}
 C {devices/lab_wire.sym} 1220 180 0 0 {name=l29 lab=F}
+N 1400 130 1400 180 {lab=F}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 100 0 0 {name=MF L=0.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 100 0 1 {name=l16 lab=VSS}
 N 1320 130 1320 180 {lab=F}
@@ -122,35 +124,29 @@ N 1480 180 1480 230 {lab=F}
 N 1520 260 1600 260 {lab=SAF}
 N 1480 290 1480 500 {lab=VSS}
 T {adaptive sink, 1:1 with msk1} 1400 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -300 0 0 {name=MD L=1.5 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -300 0 0 {name=MD L=2 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -300 0 1 {name=l18 lab=VRECT}
 N 1320 -500 1320 -330 {lab=VRECT}
 N 1200 -300 1280 -300 {lab=G}
 N 1240 -300 1240 -230 {lab=G}
 N 1240 -230 1320 -230 {lab=G}
-N 1320 -230 1420 -230 {lab=G}
-T {diode load, short for a fast pass gate} 1140 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 -360 0 0 {name=CB model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
-N 1420 -500 1420 -390 {lab=VRECT}
-N 1420 -330 1420 -230 {lab=G}
-T {1.25 pf bootstrap,} 1440 -440 0 0 0.2 0.2 {}
-T {gate follows the rail} 1440 -420 0 0 0.2 0.2 {}
-N 1420 -230 1540 -230 {lab=G}
+N 1320 -230 1540 -230 {lab=G}
+T {pass-gate diode, 1:16 to mp} 1140 -190 0 0 0.2 0.2 {}
 N 1540 -230 1540 -300 {lab=G}
 N 1540 -300 1580 -300 {lab=G}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -300 0 0 {name=MP[11:0] L=3 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -300 0 0 {name=MP[9:0] L=2.5 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -300 0 1 {name=l19 lab=VRECT}
 N 1620 -500 1620 -330 {lab=VRECT}
 N 1620 -270 1620 -150 {lab=VREF}
 N 1620 -150 1700 -150 {lab=VREF}
-T {pass device, 12 units of 400/3,} 1540 -120 0 0 0.2 0.2 {}
-T {1:12 from md, length set by gds} 1540 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -300 0 0 {name=MS L=1.5 W=194 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {pass device, 10 units of 400/2.5,} 1540 -120 0 0 0.2 0.2 {}
+T {1:16 from md} 1540 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -300 0 0 {name=MS L=2 W=194 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -300 0 1 {name=l20 lab=VRECT}
 N 1820 -500 1820 -330 {lab=VRECT}
 N 1740 -300 1780 -300 {lab=G}
 C {devices/lab_pin.sym} 1740 -300 0 0 {name=l21 lab=G}
-T {sense copy of md} 1840 -240 0 0 0.2 0.2 {}
+T {sense copy, 0.97 of md} 1840 -240 0 0 0.2 0.2 {}
 N 1820 -270 1820 230 {lab=SA}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 260 0 0 {name=MSK1 L=2 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 260 0 1 {name=l22 lab=VSS}
@@ -159,12 +155,4 @@ N 1740 260 1740 190 {lab=SA}
 N 1740 190 1820 190 {lab=SA}
 N 1820 290 1820 500 {lab=VSS}
 T {adaptive sink diode} 1700 340 0 0 0.2 0.2 {}
-N 1820 190 2080 190 {lab=SA}
-N 2080 190 2200 190 {lab=SA}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 260 0 1 {name=MSK3 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 260 0 0 {name=l23 lab=VSS}
-N 2080 190 2080 230 {lab=SA}
-N 2080 290 2080 500 {lab=VSS}
-N 2120 260 2160 260 {lab=BN}
-C {devices/lab_pin.sym} 2160 260 0 1 {name=l24 lab=BN}
-T {offset, no adaptive sink at light load} 2000 340 0 0 0.2 0.2 {}
+N 1820 190 1960 190 {lab=SA}
