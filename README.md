@@ -97,11 +97,11 @@ The RLDO's OTA, compensation capacitor and FVF stage form the cell
 `vref_rldo_core`, which `layout/vref_rldo_core.tcl` draws with Magic's own
 sky130 device generators. The OTA input pair is a cross-coupled quad with a
 dummy at each end of both rows, and the load and mirror pairs are ABBA
-rows. MC sits in its own n-well tied to VREF, every drain finger of the pass
-device is strapped to VREF, and CC is 14 units of 30 by 30 um. Each row of
-devices drops its terminals on metal2 to metal3 tracks in a channel below it,
-and nets shared between channels run on metal4 along the left edge, where
-the ports are labelled.
+rows. MC sits in its own n-well tied to VREF. The pass device is 10 units of
+400/2.5 um in rows of four, with every drain finger strapped to VREF, and CC
+is 14 units of 30 by 30 um. Each row of devices drops its terminals on
+metal2 to metal3 tracks in a channel below it, and nets shared between
+channels run on metal4 along the left edge, where the ports are labelled.
 
 `signoff/vref_rldo.toml` judges the core on its extraction. Its figures are
 from `signoff run signoff/vref_rldo.toml`, with the aux devices of the
@@ -110,10 +110,10 @@ present vref_rldo schematic standing in for `vref_rldo_aux`.
 | Check | Result |
 |---|---|
 | drc | no violation in the KLayout deck or in Magic's full rules |
-| lvs | 45 devices and 13 ports match |
-| pex | 6417 fF of wiring capacitance |
-| area | 86072 um2 (319 by 270 um) |
-| rldo_rejection_13m56 | worst 44.6 dB at ff, 1.9 V, 85 C, 1.5 mA, against at least 40 dB; open, because the bench also holds cells with no layout |
+| lvs | 41 devices and 14 ports match |
+| pex | 5372 fF of wiring capacitance |
+| area | 75192 um2 (285 by 264 um) |
+| rldo_rejection_13m56 | worst 43.6 dB at ff, 1.9 V, 0 C, 1.5 mA, against at least 40 dB; open, because the bench also holds cells with no layout |
 | faults | MC's well tied to VRECT is caught by lvs |
 
 ## Design notes
