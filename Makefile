@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := vref_lshift vref_bias vref_bandgap vref_filter vref_rldo vref_rldo_core vref_decap vref_testmux
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout plot schematics sim test clean
+.PHONY: all netlist layout plot sim test clean
 
 all: netlist layout
 
@@ -32,10 +32,6 @@ build/layout/vref_rldo_core.gds: layout/vref_rldo_core.tcl
 
 plot: build/layout/vref_rldo_core.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/vref_rldo_core.png
-
-# run by hand after editing a generator, since netlist reads the committed schematics
-schematics:
-	@for cell in $(CELLS); do test ! -f xschem/gen/$$cell.py || $(PYTHON) xschem/gen/$$cell.py || exit 1; done
 
 clean:
 	rm -rf build
