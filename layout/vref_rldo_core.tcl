@@ -232,7 +232,7 @@ hook MSW D FC; hook MSW G ENR; hook MSW S F; body MSW VSS
 set mf_w 100; set mf_l 0.5; set mf_nf 10
 set x [place MF nfet $x $base $mf_w $mf_l $mf_nf]
 hook MF D G; hook MF G VCAS; hook MF S F; body MF VSS
-set msk0_w 100; set msk0_l 2; set msk0_nf 10
+set msk0_w 110; set msk0_l 2; set msk0_nf 11
 set x [place MSK0 nfet $x $base $msk0_w $msk0_l $msk0_nf]
 hook MSK0 D F; hook MSK0 G BN; hook MSK0 S VSS; body MSK0 VSS
 set msk1_w 200; set msk1_l 2; set msk1_nf 20

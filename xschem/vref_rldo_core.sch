@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 1120 100 0 1 {name=l14 lab=VSS}
 N 1000 100 1080 100 {lab=ENR}
 T {cuts the fold while disabled} 1020 150 0 0 0.2 0.2 {}
 N 1120 130 1120 230 {lab=F}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 260 0 0 {name=MSK0 L=2 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 260 0 0 {name=MSK0 L=2 W=110 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 260 0 1 {name=l15 lab=VSS}
 N 1000 260 1080 260 {lab=BN}
 N 1120 290 1120 500 {lab=VSS}
