@@ -103,14 +103,16 @@ metal2 to metal3 tracks in a channel below it, and nets shared between
 channels run on metal4 along the left edge, where the ports are labelled.
 
 `signoff/vref_rldo.toml` judges the core on its extraction. Its figures are
-from `signoff run signoff/vref_rldo.toml`, with the aux devices of the
-present vref_rldo schematic standing in for `vref_rldo_aux`.
+from `signoff run signoff/vref_rldo.toml`. The aux leaf `vref_rldo_aux` and
+the SPICE level `spice/vref_rldo.spice` that the bench needs are not in the
+tree yet, so the rejection figure was taken with a provisional netlist of
+both.
 
 | Check | Result |
 |---|---|
 | drc | no violation in the KLayout deck or in Magic's full rules |
 | lvs | 41 devices and 14 ports match |
-| pex | 5372 fF of wiring capacitance |
+| pex | 5375 fF of wiring capacitance |
 | area | 75192 um2 (285 by 264 um) |
 | rldo_rejection_13m56 | worst 43.6 dB at ff, 1.9 V, 0 C, 1.5 mA, against at least 40 dB; open, because the bench also holds cells with no layout |
 | faults | MC's well tied to VRECT is caught by lvs |
