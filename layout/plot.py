@@ -1,9 +1,6 @@
-"""Write a small PNG of a GDS layout: python3 layout/plot.py GDS PNG [WIDTH]"""
-
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 # GDS layer and datatype, fill colour, drawn from the bottom up
