@@ -62,7 +62,7 @@ the bandgap core drawn 5 % short) was caught by the drift row in the same run.
 ## Setting up
 
 The project needs the SKY130 PDK at `$PDK_ROOT/sky130A`, ngspice 45, xschem,
-Python 3 and the sign-off command `signoff`, which judges every row of the
+Magic, Python 3 and the sign-off command `signoff`, which judges every row of the
 specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`.
@@ -78,7 +78,8 @@ make test    # what CI runs: netlists, project tests, signoff run, pending list
 
 | Path | Contents |
 |---|---|
-| `xschem/*.sch` | leaf cells, xschem schematics edited directly (`vref_rldo.sch` is still written by `xschem/gen/vref_rldo.py` until the RLDO is drawn) |
+| `xschem/*.sch` | leaf cells, xschem schematics edited directly (`vref_rldo.sch` is still written by `xschem/gen/vref_rldo.py` until the RLDO is split into its drawn core and the rest) |
+| `layout/` | Magic script of the RLDO core (`make layout`) and its picture (`make plot`, needs KLayout's Python module) |
 | `spice/zarin_vref.spice` | top level |
 | `benches/*.sp`, `benches/loop.py` | sign-off benches, one per bench name of the limits |
 | `benches/blocks/` | block benches used while designing, with their own configurations |
@@ -86,6 +87,35 @@ make test    # what CI runs: netlists, project tests, signoff run, pending list
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | project tests, test cases and planted faults |
 | `doc/` | design review, design failures |
+
+## RLDO core layout
+
+![RLDO core](doc/vref_rldo_core.png)
+
+The RLDO's OTA, compensation capacitor and FVF stage form the cell
+`vref_rldo_core`, which `layout/vref_rldo_core.tcl` draws with Magic's own
+sky130 device generators. The OTA input pair is a cross-coupled quad with a
+dummy at each end of both rows, and the load and mirror pairs are ABBA
+rows. MC sits in its own n-well tied to VREF. The pass device is 10 units of
+400/2.5 um in rows of four, with every drain finger strapped to VREF, and CC
+is 14 units of 30 by 30 um. Each row of devices drops its terminals on
+metal2 to metal3 tracks in a channel below it, and nets shared between
+channels run on metal4 along the left edge, where the ports are labelled.
+
+`signoff/vref_rldo.toml` judges the core on its extraction. Its figures are
+from `signoff run signoff/vref_rldo.toml`. The aux leaf `vref_rldo_aux` and
+the SPICE level `spice/vref_rldo.spice` that the bench needs are not in the
+tree yet, so the rejection figure was taken with a provisional netlist of
+both.
+
+| Check | Result |
+|---|---|
+| drc | no violation in the KLayout deck or in Magic's full rules |
+| lvs | 41 devices and 14 ports match |
+| pex | 5375 fF of wiring capacitance |
+| area | 75192 um2 (285 by 264 um) |
+| rldo_rejection_13m56 | worst 43.6 dB at ff, 1.9 V, 0 C, 1.5 mA, against at least 40 dB; open, because the bench also holds cells with no layout |
+| faults | MC's well tied to VRECT is caught by lvs |
 
 ## Design notes
 
