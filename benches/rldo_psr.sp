@@ -11,7 +11,7 @@ ineighbour vrect 0 20m
 vdig vdig 0 {vdig}
 ven en 0 {vdig}
 xshift vrect vdig 0 en enr enrb vref_lshift
-xbias vrect 0 enr enrb ib_bg ib_ota ib_fvf vref_bias
+xbias vrect 0 enr enrb ib_bg ib_ota vref_bias
 
 * the bandgap's bias input diode, supplied from vref as in the chain
 xbgdiode ib_bg ib_bg vref vref sky130_fd_pr__pfet_01v8 l=1 w=28 nf=4
@@ -21,7 +21,7 @@ xbgdiode ib_bg ib_bg vref vref sky130_fd_pr__pfet_01v8 l=1 w=28 nf=4
 vbg vbg 0 1.2375
 xfilter vbg vfilt 0 vref_filter
 
-xrldo vrect 0 enr enrb vfilt ib_ota ib_fvf vref vref_rldo
+xrldo vrect 0 enr enrb vfilt ib_ota vref vref_rldo
 xdecap vref 0 vref_decap
 badc vref 0 i = {iload} * max(min(v(vref) / 1.4, 1), 0)
 

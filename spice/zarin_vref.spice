@@ -8,10 +8,10 @@ xshift_vbg VRECT VDIG VSS SEL_VBG SELR_VBG SELR_VBG_B vref_lshift
 xshift_vref VRECT VDIG VSS SEL_VREF SELR_VREF SELR_VREF_B vref_lshift
 
 * reference chain
-xbias VRECT VSS ENR ENRB IB_BG IB_OTA IB_FVF vref_bias
+xbias VRECT VSS ENR ENRB IB_BG IB_OTA vref_bias
 xbandgap VREF VSS IB_BG VBG vref_bandgap
 xfilter VBG VFILT VSS vref_filter
-xrldo VRECT VSS ENR ENRB VFILT IB_OTA IB_FVF VREF vref_rldo
+xrldo VRECT VSS ENR ENRB VFILT IB_OTA VREF vref_rldo
 xdecap VREF VSS vref_decap
 
 * test pad

@@ -10,14 +10,12 @@ C {devices/ipin.sym} -450 -400 0 0 {name=p3 lab=ENR}
 C {devices/ipin.sym} -450 -350 0 0 {name=p4 lab=ENRB}
 C {devices/iopin.sym} 3420 200 0 0 {name=p5 lab=IB_BG}
 C {devices/iopin.sym} 3720 200 0 0 {name=p6 lab=IB_OTA}
-C {devices/iopin.sym} 4820 200 0 0 {name=p7 lab=IB_FVF}
-N -500 -500 4920 -500 {lab=VRECT}
-N -500 500 4920 500 {lab=VSS}
+N -500 -500 3820 -500 {lab=VRECT}
+N -500 500 3820 500 {lab=VSS}
 T {release detector} -100 -580 0 0 0.3 0.3 {}
 T {start-up} 1300 -580 0 0 0.3 0.3 {}
 T {peaking core} 1900 -580 0 0 0.3 0.3 {}
 T {output mirror} 2850 -580 0 0 0.3 0.3 {}
-T {fvf line} 3950 -580 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=MPD L=4 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l1 sig_type=std_logic lab=PG}
 N 20 -500 20 -430 {lab=VRECT}
@@ -224,65 +222,3 @@ N 3720 430 3720 500 {lab=VSS}
 N 3720 400 3820 400 {lab=VSS}
 N 3820 400 3820 500 {lab=VSS}
 T {copy of mno} 3730 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4000 -400 0 0 {name=MPF L=4 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 3980 -400 0 0 {name=l18 sig_type=std_logic lab=PG}
-N 4020 -500 4020 -430 {lab=VRECT}
-N 4020 -400 4120 -400 {lab=VRECT}
-N 4120 -400 4120 -500 {lab=VRECT}
-N 4020 -370 4020 370 {lab=YP}
-T {own diode leg for the fvf line,
-so charging cf leaves the others alone} 4130 -475 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4000 400 0 0 {name=MNF L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-N 4020 430 4020 500 {lab=VSS}
-N 3980 400 3980 340 {lab=YP}
-N 3980 340 4020 340 {lab=YP}
-N 4020 400 4120 400 {lab=VSS}
-N 4120 400 4120 500 {lab=VSS}
-T {fvf line diode,
-as mno} 3870 330 0 0 0.2 0.2 {}
-N 4020 110 4120 110 {lab=YP}
-N 4120 110 4120 140 {lab=YP}
-C {devices/capa.sym} 4120 170 0 0 {name=C6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-N 4120 200 4120 400 {lab=VSS}
-T {wire estimate} 4135 205 0 0 0.2 0.2 {}
-N 4020 -60 4220 -60 {lab=YP}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4200 0 0 0 {name=MNE4 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 4180 0 0 0 {name=l19 sig_type=std_logic lab=ENRB}
-N 4220 -60 4220 -30 {lab=YP}
-N 4220 30 4220 500 {lab=VSS}
-N 4220 0 4320 0 {lab=VSS}
-N 4320 0 4320 500 {lab=VSS}
-T {fvf diode low
-while disabled} 4230 50 0 0 0.2 0.2 {}
-N 4020 -200 4400 -200 {lab=YP}
-C {devices/lab_wire.sym} 4300 -200 0 0 {name=l20 sig_type=std_logic lab=YP}
-C {sky130_fd_pr/res_xhigh_po.sym} 4400 -170 0 0 {name=RF W=0.35 L=67 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4380 -170 0 0 {name=l21 sig_type=std_logic lab=VSS}
-T {about 370 k,
-no dc current} 4415 -135 0 0 0.2 0.2 {}
-N 4400 -140 4400 20 {lab=YF}
-N 4400 20 4400 100 {lab=YF}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 130 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-N 4400 160 4400 500 {lab=VSS}
-T {about 2 pf, corner
-near 210 khz} 4415 175 0 0 0.2 0.2 {}
-N 4400 20 4580 20 {lab=YF}
-N 4580 20 4580 50 {lab=YF}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4560 80 0 0 {name=MNE3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 4540 80 0 0 {name=l22 sig_type=std_logic lab=ENRB}
-N 4580 110 4580 500 {lab=VSS}
-N 4580 80 4700 80 {lab=VSS}
-N 4700 80 4700 500 {lab=VSS}
-T {filtered gate low
-while disabled} 4590 130 0 0 0.2 0.2 {}
-N 4400 -40 4740 -40 {lab=YF}
-N 4740 -40 4740 400 {lab=YF}
-N 4740 400 4780 400 {lab=YF}
-C {devices/lab_wire.sym} 4560 -40 0 0 {name=l23 sig_type=std_logic lab=YF}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 400 0 0 {name=MO3 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-N 4820 370 4820 200 {lab=IB_FVF}
-N 4820 430 4820 500 {lab=VSS}
-N 4820 400 4920 400 {lab=VSS}
-N 4920 400 4920 500 {lab=VSS}
-T {copy of mnf on
-the filtered gate} 4830 290 0 0 0.2 0.2 {}

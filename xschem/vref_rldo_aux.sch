@@ -10,7 +10,6 @@ C {devices/ipin.sym} -450 -400 0 0 {name=p3 lab=ENR}
 C {devices/ipin.sym} -450 -350 0 0 {name=p4 lab=ENRB}
 C {devices/ipin.sym} -450 -300 0 0 {name=p5 lab=VFILT}
 C {devices/iopin.sym} 3850 -250 0 1 {name=p6 lab=IB_OTA}
-C {devices/iopin.sym} -150 -250 0 1 {name=p7 lab=IB_FVF}
 C {devices/iopin.sym} 11050 -430 0 1 {name=p8 lab=VREF}
 C {devices/opin.sym} 11460 230 0 0 {name=p9 lab=VFB}
 C {devices/opin.sym} 4650 0 0 0 {name=p10 lab=NOD}
@@ -22,7 +21,7 @@ C {devices/ipin.sym} 10450 -150 0 0 {name=p15 lab=SA}
 C {devices/opin.sym} 10800 150 0 0 {name=p16 lab=SAF}
 N -500 -500 12900 -500 {lab=VRECT}
 N -500 500 12900 500 {lab=VSS}
-T {fvf bias line} -100 -580 0 0 0.3 0.3 {}
+T {fold sink bias} -100 -580 0 0 0.3 0.3 {}
 T {fold cascode bias} 2550 -580 0 0 0.3 0.3 {}
 T {ota bias} 3850 -580 0 0 0.3 0.3 {}
 T {vset floor} 4950 -580 0 0 0.3 0.3 {}
@@ -30,45 +29,15 @@ T {vset limit} 6650 -580 0 0 0.3 0.3 {}
 T {enable pull-downs} 9150 -580 0 0 0.3 0.3 {}
 T {sense filter} 10450 -580 0 0 0.3 0.3 {}
 T {feedback divider} 11050 -580 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=MB0 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-N 20 -500 20 -430 {lab=VRECT}
-N 20 -400 120 -400 {lab=VRECT}
-N 120 -400 120 -500 {lab=VRECT}
-N 20 -370 20 -250 {lab=IB_FVF}
-N -20 -400 -20 -340 {lab=IB_FVF}
-N -20 -340 20 -340 {lab=IB_FVF}
-N -150 -250 20 -250 {lab=IB_FVF}
-N 20 -250 20 -220 {lab=IB_FVF}
-T {bias diode, 1 ua} 135 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 20 -190 0 0 {name=RBP W=0.35 L=175 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 -190 0 0 {name=l1 sig_type=std_logic lab=VSS}
-N 20 -160 20 -100 {lab=BP}
-N 20 -100 400 -100 {lab=BP}
-N 400 -100 720 -100 {lab=BP}
-N 720 -100 1080 -100 {lab=BP}
-N 1080 -100 1080 -400 {lab=BP}
-C {devices/lab_wire.sym} 200 -100 0 0 {name=l2 sig_type=std_logic lab=BP}
-T {about 1 meg, corner
-near 800 khz} 35 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 2 0 {name=CBP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-N 400 -500 400 -330 {lab=VRECT}
-N 400 -270 400 -100 {lab=BP}
-T {0.2 pf to the rail, so the
-pmos gates follow it} 415 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -400 0 0 {name=MBEN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 680 -400 0 0 {name=l3 sig_type=std_logic lab=ENR}
-N 720 -500 720 -430 {lab=VRECT}
-N 720 -400 820 -400 {lab=VRECT}
-N 820 -400 820 -500 {lab=VRECT}
-N 720 -370 720 -100 {lab=BP}
-T {holds the pmos bias
-off while disabled} 740 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -400 0 0 {name=MB1 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 -400 0 0 {name=l2 sig_type=std_logic lab=IB_OTA}
 N 1120 -500 1120 -430 {lab=VRECT}
 N 1120 -400 1220 -400 {lab=VRECT}
 N 1220 -400 1220 -500 {lab=VRECT}
 N 1120 -370 1120 370 {lab=NBD}
-T {2 ua into the sink diode} 1235 -480 0 0 0.2 0.2 {}
+T {2 ua into the sink diode, on the
+unfiltered ota line so the fold
+starts with the bias} 1235 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 400 0 0 {name=MB2 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 1120 430 1120 500 {lab=VSS}
 N 1120 400 1220 400 {lab=VSS}
@@ -100,7 +69,7 @@ N 2120 400 2120 500 {lab=VSS}
 T {sink gate low
 while disabled} 2135 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -400 0 0 {name=MB3 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2680 -400 0 0 {name=l7 sig_type=std_logic lab=BP}
+C {devices/lab_pin.sym} 2680 -400 0 0 {name=l7 sig_type=std_logic lab=IB_OTA}
 N 2720 -500 2720 -430 {lab=VRECT}
 N 2720 -400 2820 -400 {lab=VRECT}
 N 2820 -400 2820 -500 {lab=VRECT}
@@ -237,14 +206,14 @@ N 7220 430 7220 500 {lab=VSS}
 N 7220 400 7320 400 {lab=VSS}
 N 7320 400 7320 500 {lab=VSS}
 T {2x mirror, acts once mc
-falls to half its current} 7335 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7200 -400 0 0 {name=MLP L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+falls to a third of its current} 7335 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7200 -400 0 0 {name=MLP L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 7180 -400 0 0 {name=l20 sig_type=std_logic lab=IB_OTA}
 N 7220 -500 7220 -430 {lab=VRECT}
 N 7220 -400 7320 -400 {lab=VRECT}
 N 7320 -400 7320 -500 {lab=VRECT}
 N 7220 -370 7220 370 {lab=LY}
-T {2 ua reference from the ota line} 7335 -480 0 0 0.2 0.2 {}
+T {1 ua reference from the ota line} 7335 -480 0 0 0.2 0.2 {}
 N 7220 150 7620 150 {lab=LY}
 N 7620 150 7980 150 {lab=LY}
 N 7980 150 8380 150 {lab=LY}
@@ -259,15 +228,6 @@ N 7620 400 7720 400 {lab=VSS}
 N 7720 400 7720 500 {lab=VSS}
 T {small and short,
 so ly moves fast} 7735 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8000 400 0 0 {name=MLC L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-N 7980 150 7980 400 {lab=LY}
-N 8020 370 8020 250 {lab=VSET}
-C {devices/lab_pin.sym} 8020 250 0 1 {name=l22 sig_type=std_logic lab=VSET}
-N 8020 430 8020 500 {lab=VSS}
-N 8020 400 8120 400 {lab=VSS}
-N 8120 400 8120 500 {lab=VSS}
-T {outpulls the ota
-on vset} 8135 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8400 400 0 0 {name=MLG L=0.5 W=50 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 8380 150 8380 400 {lab=LY}
 N 8420 370 8420 250 {lab=G}
@@ -275,7 +235,7 @@ C {devices/lab_pin.sym} 8420 250 0 1 {name=l23 sig_type=std_logic lab=G}
 N 8420 430 8420 500 {lab=VSS}
 N 8420 400 8520 400 {lab=VSS}
 N 8520 400 8520 500 {lab=VSS}
-T {about 200 ua on the pass
+T {about 100 ua on the pass
 gate while mc is starved} 8535 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8800 400 0 0 {name=MLEN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 8780 400 0 0 {name=l24 sig_type=std_logic lab=ENRB}

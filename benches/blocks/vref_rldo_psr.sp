@@ -9,9 +9,8 @@ idig vrect 0 20m
 
 vfilt vfilt 0 1.238
 ibota ib_ota 0 1u
-ibfvf ib_fvf 0 1u
 venrb enrb 0 0
-xdut vrect 0 vrect enrb vfilt ib_ota ib_fvf vref vref_rldo
+xdut vrect 0 vrect enrb vfilt ib_ota vref vref_rldo
 xcap vref 0 vref_decap
 vadc vref adc 0
 iadc adc 0 {iload}

@@ -14,8 +14,7 @@ vfset vfs 0 pwl(0 0 50u 0 50.1u 1.238)
 rfilt vfs vfilt 2.3k
 cfilt vfilt 0 1n
 ibota ib_ota 0 pwl(0 0 9u 0 9.5u 1u 100u 1u 100.01u 0)
-ibfvf ib_fvf 0 pwl(0 0 9u 0 9.5u 1u 100u 1u 100.01u 0)
-xdut vrect 0 enr enrb vfilt ib_ota ib_fvf vref vref_rldo
+xdut vrect 0 enr enrb vfilt ib_ota vref vref_rldo
 xcap vref 0 vref_decap
 radc vref 0 {iload > 0 ? 1.5 / iload : 1g}
 

@@ -9,9 +9,8 @@ idig vrect 0 pwl(0 0.4m 10u 0.4m 10.001u 20m 30u 20m 30.001u 0.4m)
 
 vfilt vfilt 0 1.238
 ibota ib_ota 0 1u
-ibfvf ib_fvf 0 1u
 venrb enrb 0 0
-xdut vrect 0 vrect enrb vfilt ib_ota ib_fvf vref vref_rldo
+xdut vrect 0 vrect enrb vfilt ib_ota vref vref_rldo
 xcap vref 0 vref_decap
 iadc vref 0 {iload}
 
