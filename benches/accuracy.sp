@@ -18,8 +18,19 @@ op
 let vref_op = v(vref)
 let vbg_op = v(xh.xdut.vbg)
 let offset = (v(xh.xdut.xbandgap.inp) - v(xh.xdut.xbandgap.inn)) * 1000
-echo "vref_v = $&vref_op"
+set vref_op = $&vref_op
 echo "vbg_v = $&vbg_op"
 echo "bg_offset_mv = $&offset"
+
+* the fallback keeps the state where its transient stopped, so run on from
+* that point and refuse it if VREF still moves by a tenth of the 45 mV window
+tran 100n 10u
+let op_drift = abs(v(vref)[length(v(vref)) - 1] - v(vref)[0]) * 1000
+echo "op_drift_mv = $&op_drift"
+if op_drift lt 4.5
+  echo "vref_v = $vref_op"
+else
+  echo "vref_v = nan"
+end
 .endc
 .end

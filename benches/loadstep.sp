@@ -23,7 +23,13 @@ meas tran vref_low min v(vref) from=1u to=65u
 meas tran rail_low min v(vrect) from=1u to=65u
 let pp = (vref_high - vref_low) * 1000
 let dip = (vref_start - vref_low) * 1000
-let good = abs(vref_start / 1.5 - 1) lt 0.03
+* the operating point may come from the fallback's transient, so VREF must
+* hold still before the step, within a tenth of the 0.9 mV limit
+meas tran vref_early find v(vref) at=1u
+meas tran vref_late find v(vref) at=5u
+let op_drift = abs(vref_late - vref_early) * 1000
+echo "op_drift_mv = $&op_drift"
+let good = (abs(vref_start / 1.5 - 1) lt 0.03) & (op_drift lt 0.09)
 if good
   echo "vref_pp_mv = $&pp"
   echo "dip_mv = $&dip"

@@ -41,6 +41,15 @@ if abs(vref_op / 1.5 - 1) lt 0.03
   set regulating = 1
 end
 
+* the fallback keeps the state where its transient stopped, so run on from
+* that point and refuse it if VREF still moves by more than 1 mV
+tran 100n 10u
+let op_drift = abs(v(vref)[length(v(vref)) - 1] - v(vref)[0]) * 1000
+echo "op_drift_mv = $&op_drift"
+if op_drift gt 1
+  set regulating = 0
+end
+
 ac dec 20 1k 100meg
 meas ac rail_13m56 find vdb(vrect) at=13.56meg
 meas ac out_13m56 find vdb(vref) at=13.56meg

@@ -204,6 +204,7 @@ N 3400 260 3400 350 {lab=EB}
 T {dvbe over r3 gives 3 ua a branch,
 area for matching} 3415 270 0 0 0.2 0.2 {}
 N 3400 350 3500 350 {lab=EB}
+C {devices/lab_wire.sym} 3450 350 0 0 {name=l25 sig_type=std_logic lab=EB}
 N 3500 350 3680 350 {lab=EB}
 N 3680 350 3860 350 {lab=EB}
 N 3860 350 4040 350 {lab=EB}
