@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := vref_lshift vref_bias vref_bandgap vref_filter vref_rldo_core vref_rldo_aux vref_decap vref_testmux
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout plot sim test clean
+.PHONY: all netlist layout plot sim test crossings extra clean
 
 all: netlist layout
 
@@ -38,10 +38,36 @@ clean:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-sim: netlist
+sim: netlist layout
 	signoff sim signoff/zarin_vref.toml system --corner tt --at vdd=2.2 --at temp=27 --at iload=1.5m
 
-test: netlist layout
-	$(PYTHON) -m pytest -q tests
+# the project tests run from their own environment, so a fresh machine needs nothing installed
+VENV := build/venv
+
+$(VENV)/bin/pytest:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q pytest
+
+test: netlist layout $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# crossings of the ranges that the sign-off corners leave out; outside CI
+CROSSINGS := ss_cold_high_rail ff_hot_low_rail ff_high_rc ss_low_rc
+
+crossings: netlist layout
+	@status=0; for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml bias_start lshift_por testmux_pad bg_op filter_step \
+	    --corner $$corner --out build/crossings/$$corner-blocks || status=1; \
+	  signoff sim benches/crossings.toml psr loadstep system \
+	    --corner $$corner --at iload=0,1.5m --out build/crossings/$$corner-chain || status=1; \
+	done; exit $$status
+
+# figures with no row: the ADC load step at every corner, rejection by band at typical
+extra: netlist layout
+	@status=0; for corner in tt ss ff; do \
+	  signoff sim benches/extra.toml adcstep --corner $$corner --out build/extra/adcstep-$$corner || status=1; \
+	done; \
+	signoff sim benches/extra.toml bands --corner tt --at iload=1.5m --out build/extra/bands || status=1; \
+	exit $$status

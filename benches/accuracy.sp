@@ -12,7 +12,7 @@ vsrc src 0 {vdd}
 
 .control
 * when plain iteration fails, let the fallback run the chain long enough to start
-optran 1 1 1 100n 150u 0
+optran 1 1 1 100n 60u 0
 save v(vref) v(xh.xdut.vbg) v(xh.xdut.xbandgap.inp) v(xh.xdut.xbandgap.inn)
 op
 let vref_op = v(vref)
@@ -23,7 +23,9 @@ echo "vbg_v = $&vbg_op"
 echo "bg_offset_mv = $&offset"
 
 * the fallback keeps the state where its transient stopped, so run on from
-* that point and refuse it if VREF still moves by a tenth of the 45 mV window
+* that point and refuse it if VREF still moves by a tenth of the 45 mV window;
+* the default tolerance is tight enough for that and much faster
+option reltol=1e-3
 tran 100n 10u
 let op_drift = abs(v(vref)[length(v(vref)) - 1] - v(vref)[0]) * 1000
 echo "op_drift_mv = $&op_drift"

@@ -13,7 +13,7 @@ badc vref 0 i = {iload} * max(min(v(vref) / 1.4, 1), 0)
 
 .control
 * when plain iteration fails, let the fallback run the chain long enough to start
-optran 1 1 1 100n 150u 0
+optran 1 1 1 100n 60u 0
 save v(vref)
 
 * a fresh operating point at each temperature, because a dc sweep carried
@@ -33,7 +33,9 @@ foreach celsius 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85
   if vnow gt $vmax
     set vmax = "$&vnow"
   end
+  option reltol=1e-3
   tran 100n 10u
+  option reltol=1e-6
   let moved = abs(v(vref)[length(v(vref)) - 1] - v(vref)[0]) * 1000
   if moved gt $worst_drift
     set worst_drift = "$&moved"

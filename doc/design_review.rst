@@ -4,10 +4,13 @@ Design review
 The architecture was reviewed before any circuit was designed. The
 reviewers had only the specification and the plan, worked concrete cases
 through it and reported the faults they could show. A second reading of the
-plan added cases S1 to S3. Every fault below changed the plan or a bench, and
-each names the row or printed figure of ``signoff/zarin_vref.toml`` that
-covers it. Where that figure is still missed it is listed in
-``signoff/pending``.
+plan added cases S1 to S3. The first cut of the whole circuit was then read
+as netlists and waveforms (cases F1 to F10), and the RLDO change that
+followed was reviewed before it was built by a reviewer who had only the
+specification, the plan and the proposed change (cases C1 to C7). Every
+fault below changed the plan, the circuit or a bench, and each names the
+row or printed figure that covers it. Where that figure is still missed it
+is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +43,9 @@ covers it. Where that figure is still missed it is listed in
      - medium
      - Shares add linearly to 0.5 mV, and the FVF bias lines are RC filtered
        against the rail.
-     - ``rejection_13m56`` at every corner. The bias-line ripple current is
-       not printed yet and is listed.
+     - ``rejection_13m56`` at every corner, and ``bias_line_ripple_ua`` of
+       ``psr`` (the fold sink's 13.56 MHz current, at most 0.2 uA
+       peak-to-peak)
    * - R4
      - 100 um² bandgap input devices give 32 to 34 mV at VREF at 3 sigma and
        48 to 50 mV with the mean shift, against 45 mV.
@@ -115,8 +119,9 @@ covers it. Where that figure is still missed it is listed in
      - VREF carries about 2 nF of decoupling, MP's length is chosen for its
        output conductance, and the pole at the pass gate must stay above the
        FVF crossover.
-     - ``rejection_13m56`` at ss, 1.9 V and 1.5 mA, ``mp_gds_ms`` in ``psr``,
-       and ``fvf_loop`` at both loads
+     - ``rejection_13m56`` at ss, 1.9 V and 1.5 mA, ``rail_injection_ms``
+       of ``psr`` (the rail's short-circuit current into VREF at 100 kHz,
+       MP's output conductance included), and ``fvf_loop`` at both loads
    * - R14
      - Without a CPU budget the accuracy row alone, run as transients, would
        take hours.

@@ -81,6 +81,67 @@ Load step limited by MP's output conductance
    larger than the diode reached 0.70 mV but broke ``.op``, so both were
    reverted. The row is still missed.
 
+Load step missed on the first cut (attempt 1 of this revision)
+   At ss, 1.9 V, 0 C and 1.5 mA the step left 2.00 mV peak-to-peak. MC
+   carried only 11 uA at full load, so N x gm(MC) was about 2.8 mS and the
+   rejection fell to 22 dB near 100 kHz. The mirror went from 1:12 to 1:16,
+   the sense offset was removed and the fold sink went from 80/2 to
+   100/2 um, which gave 0.81 mV with 47.5 degrees of FVF margin at zero
+   load (schematic).
+
+Longer diode, lower margin (attempt 2)
+   MD and MS at 3 um, the length of MP, gave 0.73 mV but cut the FVF margin
+   at zero load to 40 to 45 degrees. MD and MS are 2 um long and MP is
+   4000/2.5 um, which gave 0.80 mV with 51 to 54 degrees.
+
+Faster outer loop did not help (attempt 3)
+   A 1:2 OTA output mirror moved the outer loop's crossover from 80 to
+   146 kHz, left the step at 0.78 mV and cut the FVF margin to 44 degrees.
+   A smaller compensation capacitor cut it to 36 degrees, because VSET no
+   longer holds MC's gate still at the FVF crossover. Both were reverted.
+
+Divider and sink leg (attempt 4)
+   The divider was made twice as long and the sink diode's leg half as
+   wide, which saved about 5 uA, and the fold sink went to 110/2 um. The
+   step fell to 0.72 mV at ss (schematic, core as schematic). Moving the
+   fold's bias onto the OTA line for start-up raised it to 0.79 mV.
+
+Ideas that made the step worse
+   A PMOS cascode on MS with its gate on G put MS in triode, lowered the
+   sense ratio and gave 1.44 mV. Lowering VCAS by 40 mV, for more margin on
+   MF, cut the sinks' output resistance and gave 1.27 mV. Both were
+   reverted, and MF keeps its 68 to 87 mV over Vdsat at the crossings.
+
+Settling missed on the first cut (attempt 1 of this revision)
+   The floor and the fold took their bias through three filtered lines in
+   series and VREF sat near 0.57 V for 15 us at ss. The floor's current
+   source moved to the OTA's unfiltered line, the limiter was made eight
+   times faster and the filters were shortened. Settling fell to 0.3 % at
+   ss with 1.5 mA.
+
+Start-up overshoot and stall after the limiter change (attempt 2)
+   The review of the change found VREF at 1.85 V after a late VDIG with the
+   fast transistors and high resistance and capacitance, and VREF stalled at
+   the limiter's own level (1.18 to 1.24 V) with 1.5 mA, because the fold
+   still waited on the filtered lines and the limiter's VSET pull-down
+   fought the floor. The fold sink and cascode now take their diode current
+   from the OTA line, the VSET pull-down is gone, and the limiter pulls the
+   pass gate with about 100 uA instead of 200 uA. The peak after a late VDIG
+   at tt, 2.5 V, 85 C fell from 1.78 to 1.67 V.
+
+Pass-gate pull-up from the fold node
+   A PMOS pull-up on G, switched by an NMOS on the fold node F, was tried
+   for the ADC load release. F sits at 0.57 V at ff, 85 C and zero load,
+   near that NMOS's threshold, so it pulled G to the rail and opened the
+   FVF. It was removed.
+
+VREF shunt too slow for the load release
+   A shunt on VREF driven by a replica of MC, through a current comparator,
+   was tried against the overshoot when the ADC load switches off. VREF
+   rises 0.75 V/us there (1.5 mA into 2 nF) and the overshoot is over in
+   about 150 ns, before the comparator's node had moved. It was removed,
+   and the overshoot stays 67 to 77 mV.
+
 Bandgap
 -------
 
@@ -207,3 +268,12 @@ Instance parameters with spaces
    xschem writes the junction-area expressions in quotes with spaces inside,
    which broke a whitespace split of instance lines, so the probe found no
    gate on VSET. Instance lines are split with quoted values kept whole.
+
+Operating point only through the transient fallback
+   At ss with a 2.5 V rail and no load, gmin and source stepping fail on a
+   singular matrix at the bandgap's 8x emitter, and ngspice keeps the state
+   where its 150 us transient stopped. Node-sets on the RLDO's bias lines
+   and the bandgap core removed the fallback at the other corners but not
+   there. Each bench that starts from an operating point now runs on for
+   10 us (the load step uses the 4 us before its edge) and refuses the point
+   if VREF still moves by a tenth of its row's budget.
