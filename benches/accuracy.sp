@@ -25,7 +25,7 @@ echo "bg_offset_mv = $&offset"
 * the fallback keeps the state where its transient stopped, so run on from
 * that point and refuse it if VREF still moves by a tenth of the 45 mV window;
 * the default tolerance is tight enough for that and much faster
-option reltol=1e-3
+option reltol=1e-3 vntol=1e-6
 tran 100n 10u
 let op_drift = abs(v(vref)[length(v(vref)) - 1] - v(vref)[0]) * 1000
 echo "op_drift_mv = $&op_drift"

@@ -170,3 +170,163 @@ is listed in ``signoff/pending``.
      - Codes 3 to 15 are invalid frames that leave the mode unchanged, and
        the logic bench sends frames back to back.
      - ``logic_bench``, which comes with the controller
+   * - F1
+     - Load step at ss, 1.9 V, 0 C, 1.5 mA: 2.00 mV peak-to-peak. The FVF
+       had 19.6 dB at DC and crossed over at 165 kHz, because MC carried only
+       11 uA at full load (N x gm(MC) about 2.8 mS), and the rejection fell to
+       22 dB near 100 kHz.
+     - high
+     - The mirror is 1:16 (MD 200/2 um, MP 4000/2.5 um), the sense offset is
+       gone and the fold sink is 110/2 um, so MC keeps most of its current at
+       full load. The sense copy stays at 0.97 of MD, 3 % under a loop gain
+       of 1, against about 2.7 % of current mismatch at 3 sigma for the two
+       pairs together at full load (C6 has the reviewer's estimate). The FVF
+       now crosses over at 0.5 to 1.0 MHz.
+     - ``load_step`` at every corner and load, ``fvf_dc_gain_db`` and
+       ``fvf_crossover_hz`` of ``loop``, ``rail_injection_ms`` and
+       ``rej_10k_db`` of ``psr``
+   * - F2
+     - Settling at ss, 1.9 V, 0 C, 1.5 mA: 14.6 %. The floor and the fold
+       took their bias through three filtered lines in series, VREF sat near
+       0.57 V until about 26 us, and the bandgap started late on a rising
+       supply.
+     - high
+     - The fold sink, its cascode and the floor take their diode currents
+       from the OTA's unfiltered line, each through one RC of its own. The
+       bias cell's filtered FVF line lost its last load and is removed. The
+       bandgap still overshoots while it starts (``vbg_overshoot_pct`` up to
+       35 % at ss, 2.5 V, 0 C, no load), which the filter smooths but which
+       misses the 1 % aimed at, and is listed.
+     - ``settling`` at every corner and load; ``system`` printing
+       ``floor_delay_us``, ``floor_v`` and ``vbg_overshoot_pct``
+   * - F3
+     - The floor put VREF between 1.19 V (ss) and 1.50 V (ff).
+     - medium
+     - The floor's current comes from the OTA line. With the bandgap held off
+       it holds VREF at 1.32 to 1.43 V over the main corners. In the chain,
+       with the 1.5 mA ADC load, VREF reaches 1.25 V 3 to 10 us after the
+       bias core and sits at 1.26 to 1.32 V before the bandgap takes over,
+       and at 2.5 V without load the floor overshoots during the ramp; both
+       are listed.
+     - ``system`` printing ``floor_delay_us`` and ``floor_v`` at every
+       corner and load
+   * - F4
+     - The leaf cells were written by a Python schematic writer as grids of
+       labelled symbols without wires.
+     - medium
+     - Every leaf is an xschem schematic drawn and edited directly, with
+       wires, rails at top and bottom and the reason for each size beside
+       the device. The writer and its test are gone, and the bandgap fault
+       patches the schematic.
+     - ``make netlist``, every bench, and LVS of the drawn RLDO core
+   * - F5
+     - The filter resistor was res_high_po where the specification names
+       res_xhigh_po.
+     - low
+     - res_xhigh_po, 0.69 by 100 um (about 315 kohm). The filter's noise is
+       stated from kT/C (about 24 uV rms), because ngspice gives
+       res_xhigh_po no thermal noise.
+     - the filter netlist, ``settling`` and ``start_up``
+   * - F6
+     - ``make test`` needed pytest installed beforehand, and ``make sim``
+       printed raw integrals and exited 1 on a settling miss.
+     - medium
+     - ``make test`` makes its own environment under ``build/``. The system
+       bench takes its ripple integrals on a fixed grid and prints only
+       figures.
+     - ``make sim`` and ``make test`` in a fresh clone with an empty HOME
+   * - F7
+     - ``signoff sim ... loop --at tmode=0`` stopped on "tmode must be 0 or
+       1, not '0.0'".
+     - low
+     - The loop bench reads tmode as a number.
+     - ``bandgap_loop`` with tmode 0 and 1
+   * - F8
+     - At ss and ff the benches that start from an operating point reached
+       it only through ngspice's transient fallback, whose end state nothing
+       checked.
+     - medium
+     - Every bench that starts from an operating point runs on for 10 us
+       (the load step uses the 4 us before its edge) and refuses a point
+       where VREF still moves by a tenth of its row's budget. Node-sets that
+       removed most of the fallbacks slowed the typical corner tenfold and
+       were taken out (``doc/failures.rst``).
+     - ``op_drift_mv`` of ``psr``, ``loadstep``, ``accuracy`` and ``drift``
+   * - F9
+     - The documents said that the FVF loop sets the 13.56 MHz rejection.
+     - medium
+     - The ``bands`` bench takes the outer loop and then the FVF loop out:
+       the outer loop sets the rejection below about 30 kHz, the FVF loop
+       from there to about 500 kHz, and the decoupling above 1 MHz, where
+       the pass gate's tracking of the rail (MP's gate-drain capacitance)
+       limits it to 47.5 dB at 13.56 MHz instead of 60 dB. The README gives
+       the figures.
+     - ``bands`` of ``benches/extra.toml`` (``make extra``)
+   * - F10
+     - Switching the ADC's 1.5 mA onto VREF pulled it down by 0.61 to
+       0.81 V for 12 to 29 us, and switching it off overshot by up to
+       131 mV.
+     - high
+     - The limiter is the slew path for the dip: it pulls the pass gate with
+       about 100 uA once MC falls to a third of its current. The dip is now
+       141 to 175 mV with 15 to 26 us of recovery, and the overshoot 68 to
+       77 mV; neither reaches the aim of well under 100 mV and 10 us, and
+       both are listed. A pull-up on the pass gate and a shunt on VREF were
+       tried and removed (``doc/failures.rst``).
+     - ``adcstep`` of ``benches/extra.toml`` at every corner
+   * - C1
+     - With VDIG late, ENR rising on a 2.5 V rail at 85 C and no load, VREF
+       reached 1.853 V at ff with high resistance and capacitance, because
+       the limiter pulled the pass gate hard while the fold had no bias.
+     - high
+     - The fold's bias no longer waits on filtered lines, and the limiter
+       pulls the pass gate with about 100 uA instead of 200 uA. The peak at
+       tt and ff, 2.5 V, 85 C is now 1.61 to 1.67 V.
+     - ``start_up`` with ``vdig_delay`` and ``en_pulse``, printing
+       ``vmax_1v8_v``, and ``make crossings``
+   * - C2
+     - With 1.5 mA, VREF stalled at the limiter's own level (1.18 to
+       1.24 V) while the fold's lines came up, and settling was -1.33 % at
+       ff with high resistance and capacitance, 1.9 V, 85 C.
+     - high
+     - As C1, and the limiter's pull-down on VSET, which fought the floor,
+       is removed.
+     - ``settling``, and the ``ff_high_rc`` crossing
+   * - C3
+     - After the ADC load switched on, the limiter's VSET pull-down held VSET
+       down against the OTA for about 14 us.
+     - medium
+     - The VSET pull-down is removed.
+     - ``adcstep`` of ``benches/extra.toml``
+   * - C4
+     - With the probe at MP's gate alone, the FVF margin at zero load is 38
+       to 44.5 degrees (ff, 2.5 V, 85 C to ss, 1.82 V, 0 C).
+     - medium
+     - None in the circuit. The loop bench breaks G at every gate it drives,
+       which is the return ratio of the node and also holds the sense copy's
+       loop; the break at MP alone leaves that loop closed inside the
+       measurement. Both figures are recorded here, and a 20 uA step at ff,
+       2.5 V, 85 C showed no ringing in the reviewer's run.
+     - ``fvf_loop``
+   * - C5
+     - At 1.82 V and 1.5 mA, MF sits 87 mV over Vdsat at ss, 85 C and
+       68 mV at ss with low resistance and capacitance, 0 C, under the
+       0.1 V margin.
+     - low
+     - None. Lowering VCAS by 40 mV raised the load step from 0.74 to
+       1.27 mV because the sinks lose output resistance. MF stays saturated.
+     - ``mc_sat_margin_v`` of ``psr`` and the ``ss_low_rc`` crossing
+   * - C6
+     - The limiter tripped at about 80 % of MC's full-load current, while
+       the 3-sigma mismatch of its replica and mirrors is about 40 %.
+     - low
+     - The limiter's reference is halved, so it trips below about a third of
+       MC's current.
+     - ``untrimmed_accuracy`` with 30 samples (a tripped limiter pulls the
+       pass gate and moves VREF)
+   * - C7
+     - The netlists of the proposed change carried no junction areas.
+     - low
+     - None needed: the copy given for review had them stripped, and the
+       project's netlists take them from the kit's symbols.
+     - ``make netlist``

@@ -270,10 +270,11 @@ Instance parameters with spaces
    gate on VSET. Instance lines are split with quoted values kept whole.
 
 Operating point only through the transient fallback
-   At ss with a 2.5 V rail and no load, gmin and source stepping fail on a
-   singular matrix at the bandgap's 8x emitter, and ngspice keeps the state
-   where its 150 us transient stopped. Node-sets on the RLDO's bias lines
-   and the bandgap core removed the fallback at the other corners but not
-   there. Each bench that starts from an operating point now runs on for
-   10 us (the load step uses the 4 us before its edge) and refuses the point
-   if VREF still moves by a tenth of its row's budget.
+   At ss, gmin and source stepping fail on a singular matrix at the
+   bandgap's 8x emitter, and ngspice keeps the state where its transient
+   stopped. Node-sets on the RLDO's bias lines and the bandgap core removed
+   the fallback at most ss points but sent the tt points into gmin stepping,
+   which made an accuracy sample ten times slower (20 s instead of 2 s), so
+   they were taken out again. Each bench that starts from an operating point
+   now runs on for 10 us (the load step uses the 4 us before its edge) and
+   refuses the point if VREF still moves by a tenth of its row's budget.

@@ -62,26 +62,33 @@ the bandgap core drawn 5 % short) was caught by the drift row in the same run.
 ## Setting up
 
 The project needs the SKY130 PDK at `$PDK_ROOT/sky130A`, ngspice 45, xschem,
-Magic, Python 3 and the sign-off command `signoff`, which judges every row of the
-specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`.
+Magic, KLayout, Python 3 with its venv module, and the sign-off command
+`signoff`, which judges every row of the specification and checks the drawn
+RLDO core (DRC, LVS, extraction). Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`.
 
 ```
 make sim     # whole chain at typical: VREF, settling and 13.56 MHz rejection
-make test    # what CI runs: netlists, project tests, signoff run, pending list
+make test    # what CI runs: netlists, layout, project tests, signoff run, pending list
 ```
 
-`bash .ci/run` installs the packages that CI needs and then runs `make test`.
+`make test` installs pytest into its own environment under `build/`.
+`bash .ci/run` installs make and Python's venv module and then runs
+`make test`. Outside CI, `make crossings` runs the blocks' shortest benches
+and the chain's rejection, load-step and settling benches at the crossings
+of the ranges, and `make extra` runs the ADC load step at every corner and
+the rejection by band at typical. `make plot` redraws the layout picture
+with KLayout's Python module (`PYTHON_EXE`).
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
-| `xschem/*.sch` | leaf cells, xschem schematics edited directly (`vref_rldo.sch` is still written by `xschem/gen/vref_rldo.py` until the RLDO is split into its drawn core and the rest) |
+| `xschem/*.sch` | leaf cells, xschem schematics edited directly |
 | `layout/` | Magic script of the RLDO core (`make layout`) and its picture (`make plot`, needs KLayout's Python module) |
-| `spice/zarin_vref.spice` | top level |
-| `benches/*.sp`, `benches/loop.py` | sign-off benches, one per bench name of the limits |
+| `spice/zarin_vref.spice`, `spice/vref_rldo.spice` | top level, and the RLDO joining its drawn core and its schematic leaf |
+| `benches/*.sp`, `benches/loop.py` | sign-off benches, one per bench name of the limits, and the benches of `benches/crossings.toml` and `benches/extra.toml` |
 | `benches/blocks/` | block benches used while designing, with their own configurations |
 | `tools/tian.py` | loop gain by Tian's double injection on any netlist |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
