@@ -24,10 +24,13 @@ let no_outer = vdb(vrect) - vdb(vref)
 alter cgate 1
 ac dec 10 1k 100meg
 let no_fvf = vdb(vrect) - vdb(vref)
-foreach tag 1k 10k 30k 100k 300k 1meg 3meg 13.56meg 30meg 100meg
+foreach tag 1k 10k 30k 100k 300k 1meg 3meg 30meg 100meg
   meas ac chain_$tag find ac1.whole at=$tag
   meas ac held_vset_$tag find ac2.no_outer at=$tag
   meas ac held_gate_$tag find ac3.no_fvf at=$tag
 end
+meas ac chain_13m56 find ac1.whole at=13.56meg
+meas ac held_vset_13m56 find ac2.no_outer at=13.56meg
+meas ac held_gate_13m56 find ac3.no_fvf at=13.56meg
 .endc
 .end

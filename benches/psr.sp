@@ -15,8 +15,10 @@ badc vref 0 i = {iload} * max(min(v(vref) / 1.4, 1), 0)
 chold vref 0 1f
 
 .control
-* when plain iteration fails, let the fallback run the chain long enough to start
-optran 1 1 1 100n 150u 0
+* when plain iteration fails, step the sources and then let the fallback run
+* the chain long enough to start; gmin stepping is skipped because it drives
+* the filter's res_xhigh_po so far that its voltage coefficient overflows
+optran 1 0 1 100n 150u 0
 save v(vref) v(vrect) v(xh.xdut.vbg) v(xh.xdut.xrldo.g) v(xh.xdut.xrldo.f) v(xh.xdut.xrldo.bn) @m.xh.xdut.xrldo.xaux.xmlr.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xh.xdut.xrldo.xaux.xmb2.msky130_fd_pr__nfet_g5v0d10v5[gm]
 op
 let vref_op = v(vref)

@@ -28,8 +28,10 @@ badc vref 0 i = {iload} * max(min(v(vref) / 1.4, 1), 0)
 .nodeset v(enr)={vdd} v(enrb)=0 v(vref)=1.5 v(vfilt)=1.2375
 
 .control
-* when plain iteration fails, let the fallback run the chain long enough to start
-optran 1 1 1 100n 150u 0
+* when plain iteration fails, step the sources and then let the fallback run
+* the chain long enough to start; gmin stepping is skipped because it drives
+* the filter's res_xhigh_po so far that its voltage coefficient overflows
+optran 1 0 1 100n 150u 0
 save v(vref) v(vrect) v(xrldo.g) v(xrldo.vset)
 op
 let vref_op = v(vref)

@@ -181,7 +181,7 @@ is listed in ``signoff/pending``.
        full load. The sense copy stays at 0.97 of MD, 3 % under a loop gain
        of 1, against about 2.7 % of current mismatch at 3 sigma for the two
        pairs together at full load (C6 has the reviewer's estimate). The FVF
-       now crosses over at 0.5 to 1.0 MHz.
+       now crosses over at 0.48 to 1.06 MHz.
      - ``load_step`` at every corner and load, ``fvf_dc_gain_db`` and
        ``fvf_crossover_hz`` of ``loop``, ``rail_injection_ms`` and
        ``rej_10k_db`` of ``psr``
@@ -204,8 +204,8 @@ is listed in ``signoff/pending``.
      - medium
      - The floor's current comes from the OTA line. With the bandgap held off
        it holds VREF at 1.32 to 1.43 V over the main corners. In the chain,
-       with the 1.5 mA ADC load, VREF reaches 1.25 V 3 to 10 us after the
-       bias core and sits at 1.26 to 1.32 V before the bandgap takes over,
+       with the 1.5 mA ADC load, VREF reaches 1.25 V 2.9 to 9.7 us after
+       the bias core and sits at 1.26 to 1.32 V before the bandgap takes over,
        and at 2.5 V without load the floor overshoots during the ramp; both
        are listed.
      - ``system`` printing ``floor_delay_us`` and ``floor_v`` at every
@@ -259,7 +259,8 @@ is listed in ``signoff/pending``.
        the outer loop sets the rejection below about 30 kHz, the FVF loop
        from there to about 500 kHz, and the decoupling above 1 MHz, where
        the pass gate's tracking of the rail (MP's gate-drain capacitance)
-       limits it to 47.5 dB at 13.56 MHz instead of 60 dB. The README gives
+       limits it to 45.1 dB at 13.56 MHz instead of 57.7 dB (tt, 1.5 mA,
+       extracted core). The README gives
        the figures.
      - ``bands`` of ``benches/extra.toml`` (``make extra``)
    * - F10
@@ -269,8 +270,8 @@ is listed in ``signoff/pending``.
      - high
      - The limiter is the slew path for the dip: it pulls the pass gate with
        about 100 uA once MC falls to a third of its current. The dip is now
-       141 to 175 mV with 15 to 26 us of recovery, and the overshoot 68 to
-       77 mV; neither reaches the aim of well under 100 mV and 10 us, and
+       141 to 177 mV with 15 to 26 us of recovery, and the overshoot 68 to
+       79 mV (extracted core); neither reaches the aim of well under 100 mV and 10 us, and
        both are listed. A pull-up on the pass gate and a shunt on VREF were
        tried and removed (``doc/failures.rst``).
      - ``adcstep`` of ``benches/extra.toml`` at every corner
@@ -280,8 +281,9 @@ is listed in ``signoff/pending``.
        the limiter pulled the pass gate hard while the fold had no bias.
      - high
      - The fold's bias no longer waits on filtered lines, and the limiter
-       pulls the pass gate with about 100 uA instead of 200 uA. The peak at
-       tt and ff, 2.5 V, 85 C is now 1.61 to 1.67 V.
+       pulls the pass gate with about 100 uA instead of 200 uA. The highest
+       VREF over every start-up case of the sign-off run is 1.73 V (ss,
+       2.5 V, 85 C).
      - ``start_up`` with ``vdig_delay`` and ``en_pulse``, printing
        ``vmax_1v8_v``, and ``make crossings``
    * - C2

@@ -29,35 +29,60 @@ EN─┤vref_lshift├ENR┤ vref_bias  ├─IB_*──► │ vref_rldo  │  
 
 ## Results
 
-The table below is copied from `build/signoff/zarin_vref/spec/table.md` of `signoff run signoff/zarin_vref.toml` on 2026-12-21 at the commit before the one that added it. Every figure comes from the schematic netlists (no block is drawn yet), at the tt, ss and ff corners over 1.9 and 2.5 V, 0 and 85 C and both ADC loads. The verdict was SIGNOFF OPEN: the misses are listed in `signoff/pending`. The run took 21 minutes on 8 cores (154 CPU-minutes), so a 2-core machine needs about 80 minutes.
+The table below is copied from `build/signoff/zarin_vref/spec/table.md` of
+`signoff run signoff/zarin_vref.toml` on 2026-12-22 at commit 477ea2d, on 8
+cores. The RLDO core is simulated as its extraction
+(`parasitics = "c"`); every other cell is its schematic with estimated wire
+loads, which is why signoff words every status "on the schematic". The
+corners are tt, ss and ff over 1.9 and 2.5 V, 0 and 85 C and both ADC loads.
+In that run one of the 24 `psr` points (tt, 1.9 V, 85 C, no load) was void:
+ngspice's gmin stepping drove the filter's res_xhigh_po until its voltage
+coefficient overflowed, so the run ended in SIGNOFF FAIL. The `psr` bench
+now skips gmin stepping, and its two rows were taken from
+`signoff sim signoff/zarin_vref.toml psr` on the fixed bench, with all 24
+points. The planted fault (R3 of the bandgap core drawn 5 % short) was
+caught by the drift row. The specification part took 58 minutes and the
+fault 7 minutes, so CI takes about 70 minutes on 8 cores and will not fit a
+2-core machine's 120 minutes; most of it is the 360 accuracy samples and the
+drift sweeps at ss, whose operating points come through ngspice's transient
+fallback.
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| rail to VREF rejection at 13.56 MHz, extracted RLDO | at least 40 | 46.395 | dB | ff iload=1.5m temp=85 vdd=1.9 | met on the schematic |
-| VREF disturbance from the 0.4 to 20 mA digital step, extracted RLDO | at most 0.9 | 2.002 | mV | ss iload=1.5m temp=0 vdd=1.9 | missed on the schematic |
-| untrimmed VREF at mean plus or minus 3 sigma of fixed-seed mismatch | at least 1.455, at most 1.545 | 1.5283 | V | ff temp=85 vdd=2.5, 3sigma of 30 samples | met on the schematic |
-| VREF drift over 0 to 85 C, box method | at most 60 | 30.964 | ppm/C | ff iload=1.5m vdd=1.9 | met on the schematic |
-| VREF error from its final value 30 us after a 10 us rail ramp | at most 1 | 14.616 | % | ss iload=1.5m temp=0 vdd=1.9 | missed on the schematic |
-| rail and VDIG current, test mode off, ADC load excluded | at most 120 | 92.145 | uA | tt temp=85 vdd=2.5 | met on the schematic |
-| bandgap voltage at the test pad against the internal node, into 1 Gohm and 50 pF, pad precharged to 0 or 1.5 V | at most 1 | 0.404 | mV | ss temp=85 vdd=1.9 vpad0=0 | met on the schematic |
-| whole circuit with ripple and ADC load, 13.56 MHz rejection, typical corner | at least 40 | 46.269 | dB | tt iload=1.5m temp=85 vdd=1.9 | met on the schematic |
-| whole circuit with ripple and ADC load, 13.56 MHz rejection, every corner | at least 40 | 45.875 | dB | ff iload=1.5m temp=85 vdd=1.9 | met on the schematic |
-| phase margin of the bandgap amplifier loop, test mode idle and VBG with the pad load | at least 45 | 90.03 | deg | ff iload=1.5m temp=85 tmode=0 vdd=1.9 | met on the schematic |
-| phase margin of the RLDO outer loop through the OTA | at least 45 | 67.05 | deg | ss iload=1.5m temp=0 vdd=1.9 | met on the schematic |
-| phase margin of the flipped-voltage-follower local loop | at least 45 | 46.15 | deg | ff iload=0 temp=0 vdd=2.5 | met on the schematic |
-| VREF after 1 us and 1 ms rail ramps, an EN-low pulse and late VDIG, every self-biased block started | at least 1.455, at most 1.545 | 1.4971 | V | ss en_pulse=0 ramp=1u temp=0 vdd=1.9 vdig_delay=0 | met on the schematic |
-| model against extracted transistors on 13.56 MHz rejection | at most 3 |  | dB |  | not measured |
-| worst VREF error over a long digital-load record, in 10-bit LSB, from the model | at most 0.5 |  | LSB |  | not measured |
-| failures of the self-checking bench around the model | at most 0 |  |  |  | not measured |
-| unknown outputs after reset in Icarus | at most 0 |  |  |  | not measured |
-| worst setup or hold slack at slow and fast Liberty with 5% derate | at least 0 |  | ns |  | not measured |
-| routing, DRC and antenna violations of the routed controller | at most 0 |  |  |  | not measured |
-| rail to VREF rejection at 10 kHz | at least 60 | 39.654 | dB | ss iload=1.5m temp=0 vdd=1.9 | missed on the schematic (stretch, gates nothing) |
-| VREF disturbance from a 1 V step on the idle test pad | at most 0.5 | 0.002 | mV | ss temp=85 vdd=1.9 | met on the schematic (stretch) |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| rail to VREF rejection at 13.56 MHz, extracted RLDO | at least 40 | 43.54 | dB | ff iload=1.5m temp=0 vdd=1.9 | 43.54 | 58.63 | met (rerun of psr, see below) |
+| VREF disturbance from the 0.4 to 20 mA digital step, extracted RLDO | at most 0.9 | 0.838 | mV | ss iload=1.5m temp=0 vdd=1.9 | 0.277 | 0.838 | met on the schematic |
+| untrimmed VREF at mean plus or minus 3 sigma of fixed-seed mismatch | at least 1.455, at most 1.545 | 1.5266 | V | ff temp=85 vdd=2.5, 3sigma of 30 samples | 1.4757 | 1.5266 | met on the schematic |
+| VREF drift over 0 to 85 C, box method | at most 60 | 31.271 | ppm/C | ff iload=0 vdd=2.5 | 20.491 | 31.271 | met on the schematic |
+| VREF error from its final value 30 us after a 10 us rail ramp | at most 1 | 0.37261 | % | ss iload=1.5m temp=0 vdd=1.9 | 0 | 0.37261 | met on the schematic |
+| rail and VDIG current, test mode off, ADC load excluded | at most 120 | 109.86 | uA | tt temp=85 vdd=2.5 | 83.924 | 109.86 | met on the schematic |
+| bandgap voltage at the test pad against the internal node, into 1 Gohm and 50 pF, pad precharged to 0 or 1.5 V | at most 1 | 0.404 | mV | ss temp=85 vdd=1.9 vpad0=0 | 0.261 | 0.404 | met on the schematic |
+| whole circuit with ripple and ADC load, 13.56 MHz rejection, typical corner | at least 40 | 44.302 | dB | tt iload=1.5m temp=0 vdd=1.9 | 44.302 | 49.397 | met on the schematic |
+| whole circuit with ripple and ADC load, 13.56 MHz rejection, every corner | at least 40 | 43.936 | dB | ff iload=1.5m temp=0 vdd=1.9 | 43.936 | 49.494 | met on the schematic |
+| phase margin of the bandgap amplifier loop, test mode idle and VBG with the pad load | at least 45 | 88.55 | deg | ff iload=1.5m temp=85 tmode=0 vdd=1.9 | 88.55 | 90.47 | met on the schematic |
+| phase margin of the RLDO outer loop through the OTA | at least 45 | 72.41 | deg | ff iload=0 temp=85 vdd=1.9 | 72.41 | 76.9 | met on the schematic |
+| phase margin of the flipped-voltage-follower local loop | at least 45 | 50.71 | deg | ff iload=0 temp=0 vdd=2.5 | 50.71 | 84.58 | met on the schematic |
+| VREF after 1 us and 1 ms rail ramps, an EN-low pulse and late VDIG, every self-biased block started | at least 1.455, at most 1.545 | 1.503 | V | ff en_pulse=0 ramp=1u temp=85 vdd=2.5 vdig_delay=0 | 1.4973 | 1.503 | met on the schematic |
+| model against extracted transistors on 13.56 MHz rejection | at most 3 |  | dB |  |  |  | not measured |
+| worst VREF error over a long digital-load record, in 10-bit LSB, from the model | at most 0.5 |  | LSB |  |  |  | not measured |
+| failures of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
+| unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| worst setup or hold slack at slow and fast Liberty with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| routing, DRC and antenna violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
+| rail to VREF rejection at 10 kHz | at least 60 | 47.46 | dB | ss iload=1.5m temp=0 vdd=1.9 | 47.46 | 58.84 | missed (stretch, gates nothing; rerun of psr) |
+| VREF disturbance from a 1 V step on the idle test pad | at most 0.5 | 0.014 | mV | ss temp=0 vdd=1.9 | 0 | 0.014 | met on the schematic (stretch) |
 
 Rows marked not measured belong to the real-number model, the test-mode
-controller and its flow, which are not built yet. The planted fault (R3 of
-the bandgap core drawn 5 % short) was caught by the drift row in the same run.
+controller and its flow, which are not built yet. The remaining misses are
+listed in `signoff/pending`.
+
+The benches print more than their rows. In the same run: the load step's
+operating points moved by at most 0.018 mV over their 10 us check
+(`op_drift_mv`), the fold sink's 13.56 MHz current was at most 0.14 uA
+peak-to-peak (`bias_line_ripple_ua`, budget 0.2 uA), MC kept at least
+0.75 V over Vdsat (`mc_sat_margin_v`), the FVF loop crossed over at 0.48 to
+1.06 MHz with 21 to 23 dB at DC, and the highest VREF in any start-up case
+was 1.734 V (`vmax_1v8_v`, ss, 2.5 V, 85 C), under the 1.8 V of the devices
+that VREF supplies.
 
 ## Setting up
 
@@ -109,11 +134,10 @@ is 14 units of 30 by 30 um. Each row of devices drops its terminals on
 metal2 to metal3 tracks in a channel below it, and nets shared between
 channels run on metal4 along the left edge, where the ports are labelled.
 
-`signoff/vref_rldo.toml` judges the core on its extraction. Its figures are
-from `signoff run signoff/vref_rldo.toml`. The aux leaf `vref_rldo_aux` and
-the SPICE level `spice/vref_rldo.spice` that the bench needs are not in the
-tree yet, so the rejection figure was taken with a provisional netlist of
-both.
+`signoff/vref_rldo.toml` judges the core on its extraction. The figures
+below are from `signoff run signoff/vref_rldo.toml` on 2026-12-22 at commit
+477ea2d (with the `rldo_psr` bench's gmin-stepping change of the next commit),
+which ended SIGNOFF OPEN.
 
 | Check | Result |
 |---|---|
@@ -121,18 +145,25 @@ both.
 | lvs | 41 devices and 14 ports match |
 | pex | 5375 fF of wiring capacitance |
 | area | 75192 um2 (285 by 264 um) |
-| rldo_rejection_13m56 | worst 43.6 dB at ff, 1.9 V, 0 C, 1.5 mA, against at least 40 dB; open, because the bench also holds cells with no layout |
+| rldo_rejection_13m56 | worst 43.57 dB at ff, 1.9 V, 0 C, 1.5 mA, 59.07 dB at best, against at least 40 dB; open, because signoff counts the row only when every cell of its bench is drawn |
 | faults | MC's well tied to VRECT is caught by lvs |
 
 ## Design notes
 
-The RLDO's pass device MP is 4800/3 um, mirrored 1:12 from a diode-connected
-PMOS on the pass gate, with a 1.25 pF bootstrap capacitor from the rail. MC
-sits in its own n-well tied to VREF. A VSET limit, a 1/100 replica of MC,
-keeps VSET within one MC drop of VREF, so VREF cannot overshoot while the
-fold bias recovers after an enable pulse. The bandgap's zero-TC output is
-1.2370 V at tt and 27 C, and the divider (7 over 33 equal units) sets VREF to
-1.2121 times VFILT.
+The RLDO is split into the drawn core `vref_rldo_core` (OTA, compensation
+capacitor and FVF stage) and the schematic leaf `vref_rldo_aux` (bias
+lines, VSET floor, limiter, enable pull-downs, sense filter and divider),
+joined in `spice/vref_rldo.spice`. The pass device MP is 4000/2.5 um,
+mirrored 1:16 from the diode MD (200/2 um) on the pass gate. A sense copy of
+MD at 0.97 of its size feeds the fold sink, so MC keeps most of its current
+at full load while that positive feedback stays 3 % under a loop gain of 1.
+MC sits in its own n-well tied to VREF. The fold sink, its cascode and the
+VSET floor take their current from the OTA's bias line through one RC filter
+each, so the fold works as soon as the bias core starts. While MC carries
+less than about a third of its current, the limiter pulls the pass gate down
+with about 100 uA, which is the start-up and slew path of the pass device.
+The bandgap's zero-TC output is 1.2370 V at tt and 27 C, and the divider
+(7 over 33 equal units) sets VREF to 1.2121 times VFILT.
 
 The filter between the bandgap and the RLDO is res_xhigh_po, as the
 specification names it, with four 30 by 30 um cap_mim_m3_1 units (about
@@ -144,5 +175,69 @@ heads. The filter carries no DC current, so the lost temperature
 coefficient of res_xhigh_po does not matter.
 
 Benches that start from an operating point give ngspice a node-set guess of
-the started chain and print nan when VREF is out of range. The chain's own
-start-up from a dead rail is judged by the `ramps` and `system` benches.
+the started chain and print nan when VREF is out of range. Where ngspice
+reaches that point only through its transient fallback (at ss), the bench
+runs on for 10 us and refuses the point if VREF still moves by a tenth of
+its row's budget (`op_drift_mv`). The chain's own start-up from a dead rail
+is judged by the `ramps` and `system` benches.
+
+## Rejection by band
+
+`signoff sim benches/extra.toml bands --corner tt --at iload=1.5m` (`make
+extra`, 2026-12-22, extracted RLDO core, tt, 2.2 V, 27 C, 1.5 mA) takes
+the outer loop out by holding VSET with 1 F, and then the FVF loop as well
+by holding the pass gate to the rail. The rail-to-VREF rejection in dB:
+
+| Frequency | Whole chain | VSET held | VSET and pass gate held |
+|---|---|---|---|
+| 1 kHz | 68.1 | 39.6 | 21.2 |
+| 10 kHz | 52.8 | 39.6 | 21.3 |
+| 30 kHz | 43.4 | 39.3 | 21.9 |
+| 100 kHz | 38.1 | 38.4 | 25.8 |
+| 300 kHz | 38.7 | 37.8 | 33.6 |
+| 1 MHz | 36.1 | 37.5 | 43.8 |
+| 3 MHz | 38.4 | 38.5 | 52.4 |
+| 13.56 MHz | 45.1 | 45.1 | 57.7 |
+| 100 MHz | 57.8 | 57.8 | 58.5 |
+
+The outer loop sets the rejection below about 30 kHz. From there to about
+500 kHz the FVF loop absorbs the current that the rail pushes through MP
+(12 to 18 dB better than with the loop taken out). Above about 1 MHz the
+2 nF decoupling sets the level, and what reaches VREF there is the pass
+gate's imperfect tracking of the rail: with the gate tied to the rail the
+rejection at 13.56 MHz would be 57.7 dB instead of 45.1 dB. The lowest
+figure, 36 dB near 1 MHz, is where the FVF loop runs out and the
+decoupling has not yet taken over, and it sets the load step.
+
+## ADC load switched on and off
+
+`signoff sim benches/extra.toml adcstep` at each corner (`make extra`,
+2026-12-22, extracted RLDO core) switches the ADC's 1.5 mA onto VREF with a
+1 ns edge, holds it 40 us and switches it off, with the neighbour at 20 mA.
+Recovery is the time until VREF stays within 0.73 mV (half an LSB) of its
+settled value.
+
+| Corner | Dip | Recovery | Overshoot | Recovery |
+|---|---|---|---|---|
+| tt, 2.2 V, 27 C | 154 mV | 19.9 us | 71.6 mV | 11.6 us |
+| ss, 1.9 V, 0 C | 177 mV | 26.2 us | 78.6 mV | 15.1 us |
+| ff, 2.5 V, 85 C | 141 mV | 15.2 us | 68.3 mV | 8.9 us |
+
+The dip is held by the limiter, which pulls the pass gate once MC falls to
+about a third of its current, and the slow part of the recovery is the
+filtered sense copy catching up. The overshoot is over in about 150 ns, as
+1.5 mA charges 2 nF at 0.75 V/us, before the pass gate can rise. Neither
+reaches the aim of well under 100 mV and about 10 us, and both are listed
+in `signoff/pending`.
+
+## Start-up
+
+The `system` bench of the sign-off run above prints the start-up
+figures. With no ADC load, VREF reaches 1.25 V 1.7 to 3.2 us after the bias
+core starts. With the 1.5 mA load it takes 2.9 to 9.7 us and VREF sits at
+1.26 to 1.32 V until the bandgap takes over, because the limiter's pull on
+the pass gate is kept at about 100 uA to hold the peak after a late VDIG
+at 1.73 V. The bandgap overshoots while it starts on the floor, VBG by
+1.5 to 35 % (worst at ss, 2.5 V, 0 C, no load), which the filter and the
+outer loop absorb: settling stays at 0.37 % or less. Both are listed in
+`signoff/pending`.
