@@ -12,8 +12,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import tian  # noqa: E402
 
 # figure, subcircuit, net, path of the probe in the bench, and the instance
-# and parent subcircuit when the net is a port that the probe splits on both
-# sides of the boundary
+# and parent subcircuit across whose boundary the net is split
 #
 # VBG is split across the bandgap's boundary because the bandgap runs from
 # VREF: with only the core cut, VBG -> VFILT -> VREF -> output stage -> VBG
@@ -58,10 +57,7 @@ def build_deck(header, netlist_text, tmode, iload):
     top = (ROOT / "spice" / "zarin_vref.spice").read_text()
     top += (ROOT / "spice" / "vref_rldo.spice").read_text()
     for tag, subckt, net, _, instance, parent in LOOPS:
-        if instance:
-            cells, top = tian.split_port(cells, subckt, net, top, parent, instance, tag)
-        else:
-            cells, _ = tian.split_net(cells, subckt, net, tag)
+        cells, top = tian.split_port(cells, subckt, net, top, parent, instance, tag)
     parts = [
         "* zarin_vref loop gains",
         ".include %s" % header,
