@@ -292,8 +292,9 @@ is listed in ``signoff/pending``.
        ff with high resistance and capacitance, 1.9 V, 85 C.
      - high
      - As C1, and the limiter's pull-down on VSET, which fought the floor,
-       is removed.
-     - ``settling``, and the ``ff_high_rc`` crossing
+       is removed. Settling at that crossing is now 0.47 % with 1.5 mA,
+       though VREF takes 14.5 us to reach its floor there (listed).
+     - ``settling``, and the ``ff_high_rc`` crossing of ``make crossings``
    * - C3
      - After the ADC load switched on, the limiter's VSET pull-down held VSET
        down against the OTA for about 14 us.

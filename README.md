@@ -241,3 +241,27 @@ at 1.73 V. The bandgap overshoots while it starts on the floor, VBG by
 1.5 to 35 % (worst at ss, 2.5 V, 0 C, no load), which the filter and the
 outer loop absorb: settling stays at 0.37 % or less. Both are listed in
 `signoff/pending`.
+
+## Crossings of the ranges
+
+`make crossings` (2026-12-22, extracted RLDO core, outside CI) runs the
+blocks' shortest benches and the chain's `psr`, `loadstep` and `system`
+benches at both ADC loads at the crossings that the sign-off corners leave
+out: ss at 0 C and 2.5 V, ff at 85 C and 1.9 V, ff transistors with high
+resistance and capacitance, and ss transistors with low resistance and
+capacitance (both at 1.9 V, the first at 85 C and the second at 0 C). Every
+block worked and every row that these benches carry was met:
+
+| Crossing | 13.56 MHz rejection | Load step | Settling | Floor delay with 1.5 mA |
+|---|---|---|---|---|
+| ss, 0 C, 2.5 V | 45.4 dB | 0.395 mV | 0.12 % | 6.4 us |
+| ff, 85 C, 1.9 V | 43.6 dB | 0.788 mV | 0.002 % | 6.8 us |
+| ff, high R and C, 85 C, 1.9 V | 44.2 dB | 0.849 mV | 0.47 % | 14.5 us |
+| ss, low R and C, 0 C, 1.9 V | 43.7 dB | 0.766 mV | 0.0005 % | 4.9 us |
+
+The figures are the worse of the two loads. The filter's time constant
+ranged from 1.72 to 2.96 us, the bias started by 2.12 V of rail in the
+slowest case, and the test mux's error at the pad stayed within 0.54 mV.
+The load step at ff with high resistance and capacitance leaves only 6 %
+of margin, and the floor there takes 14.5 us with the ADC load, which the
+start-up item in `signoff/pending` already covers.
