@@ -49,7 +49,7 @@ fallback.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| rail to VREF rejection at 13.56 MHz, extracted RLDO | at least 40 | 43.54 | dB | ff iload=1.5m temp=0 vdd=1.9 | 43.54 | 58.63 | met (rerun of psr, see below) |
+| rail to VREF rejection at 13.56 MHz, extracted RLDO | at least 40 | 43.54 | dB | ff iload=1.5m temp=0 vdd=1.9 | 43.54 | 58.63 | met (rerun of psr, see above) |
 | VREF disturbance from the 0.4 to 20 mA digital step, extracted RLDO | at most 0.9 | 0.838 | mV | ss iload=1.5m temp=0 vdd=1.9 | 0.277 | 0.838 | met on the schematic |
 | untrimmed VREF at mean plus or minus 3 sigma of fixed-seed mismatch | at least 1.455, at most 1.545 | 1.5266 | V | ff temp=85 vdd=2.5, 3sigma of 30 samples | 1.4757 | 1.5266 | met on the schematic |
 | VREF drift over 0 to 85 C, box method | at most 60 | 31.271 | ppm/C | ff iload=0 vdd=2.5 | 20.491 | 31.271 | met on the schematic |
