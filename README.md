@@ -30,26 +30,24 @@ EN─┤vref_lshift├ENR┤ vref_bias  ├─IB_*──► │ vref_rldo  │  
 ## Results
 
 The table below is copied from `build/signoff/zarin_vref/spec/table.md` of
-`signoff run signoff/zarin_vref.toml` on 2026-12-22 at commit 477ea2d, on 8
-cores. The RLDO core is simulated as its extraction
-(`parasitics = "c"`); every other cell is its schematic with estimated wire
-loads, which is why signoff words every status "on the schematic". The
-corners are tt, ss and ff over 1.9 and 2.5 V, 0 and 85 C and both ADC loads.
-In that run one of the 24 `psr` points (tt, 1.9 V, 85 C, no load) was void:
-ngspice's gmin stepping drove the filter's res_xhigh_po until its voltage
-coefficient overflowed, so the run ended in SIGNOFF FAIL. The `psr` bench
-now skips gmin stepping, and its two rows were taken from
-`signoff sim signoff/zarin_vref.toml psr` on the fixed bench, with all 24
-points. The planted fault (R3 of the bandgap core drawn 5 % short) was
-caught by the drift row. The specification part took 58 minutes and the
-fault 7 minutes, so CI takes about 70 minutes on 8 cores and will not fit a
-2-core machine's 120 minutes; most of it is the 360 accuracy samples and the
-drift sweeps at ss, whose operating points come through ngspice's transient
-fallback.
+`bash .ci/run` (which runs `signoff run signoff/zarin_vref.toml`) on a clean
+clone of commit 2d12abc on 2026-12-22, on 8 cores, with an empty HOME. It
+ended SIGNOFF OPEN, as did `signoff/vref_rldo.toml` in the same run. The
+RLDO core is simulated as its extraction (`parasitics = "c"`); every other
+cell is its schematic with estimated wire loads, which is why signoff words
+every status "on the schematic". The corners are tt, ss and ff over 1.9 and
+2.5 V, 0 and 85 C and both ADC loads. The planted fault (R3 of the bandgap
+core drawn 5 % short) was caught by the drift row. The specification part
+took 51 minutes and the fault 4 minutes, while `make crossings` shared the
+machine for the first 27 minutes; an earlier run alone took 58 and 7
+minutes. Most of it is the 360 accuracy samples and the drift sweeps at ss,
+whose operating points come through ngspice's transient fallback, so CI
+does not fit the 30 minutes aimed at, and a 2-core machine would need more
+than its 120.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| rail to VREF rejection at 13.56 MHz, extracted RLDO | at least 40 | 43.54 | dB | ff iload=1.5m temp=0 vdd=1.9 | 43.54 | 58.63 | met (rerun of psr, see above) |
+| rail to VREF rejection at 13.56 MHz, extracted RLDO | at least 40 | 43.539 | dB | ff iload=1.5m temp=0 vdd=1.9 | 43.539 | 58.629 | met on the schematic |
 | VREF disturbance from the 0.4 to 20 mA digital step, extracted RLDO | at most 0.9 | 0.838 | mV | ss iload=1.5m temp=0 vdd=1.9 | 0.277 | 0.838 | met on the schematic |
 | untrimmed VREF at mean plus or minus 3 sigma of fixed-seed mismatch | at least 1.455, at most 1.545 | 1.5266 | V | ff temp=85 vdd=2.5, 3sigma of 30 samples | 1.4757 | 1.5266 | met on the schematic |
 | VREF drift over 0 to 85 C, box method | at most 60 | 31.271 | ppm/C | ff iload=0 vdd=2.5 | 20.491 | 31.271 | met on the schematic |
@@ -68,16 +66,17 @@ fallback.
 | unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | worst setup or hold slack at slow and fast Liberty with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing, DRC and antenna violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
-| rail to VREF rejection at 10 kHz | at least 60 | 47.46 | dB | ss iload=1.5m temp=0 vdd=1.9 | 47.46 | 58.84 | missed (stretch, gates nothing; rerun of psr) |
+| rail to VREF rejection at 10 kHz | at least 60 | 47.458 | dB | ss iload=1.5m temp=0 vdd=1.9 | 47.458 | 58.835 | missed on the schematic (stretch) |
 | VREF disturbance from a 1 V step on the idle test pad | at most 0.5 | 0.014 | mV | ss temp=0 vdd=1.9 | 0 | 0.014 | met on the schematic (stretch) |
 
 Rows marked not measured belong to the real-number model, the test-mode
 controller and its flow, which are not built yet. The remaining misses are
 listed in `signoff/pending`.
 
-The benches print more than their rows. In the same run: the load step's
-operating points moved by at most 0.018 mV over their 10 us check
-(`op_drift_mv`), the fold sink's 13.56 MHz current was at most 0.14 uA
+The benches print more than their rows. In the earlier full run at commit
+477ea2d, whose rows gave the same figures: the operating points of the
+psr, loadstep, accuracy and drift benches moved by at most 0.018 mV over
+their check (`op_drift_mv`), the fold sink's 13.56 MHz current was at most 0.14 uA
 peak-to-peak (`bias_line_ripple_ua`, budget 0.2 uA), MC kept at least
 0.75 V over Vdsat (`mc_sat_margin_v`), the FVF loop crossed over at 0.48 to
 1.06 MHz with 21 to 23 dB at DC, and the highest VREF in any start-up case
@@ -135,9 +134,8 @@ metal2 to metal3 tracks in a channel below it, and nets shared between
 channels run on metal4 along the left edge, where the ports are labelled.
 
 `signoff/vref_rldo.toml` judges the core on its extraction. The figures
-below are from `signoff run signoff/vref_rldo.toml` on 2026-12-22 at commit
-477ea2d (with the `rldo_psr` bench's gmin-stepping change of the next commit),
-which ended SIGNOFF OPEN.
+below are from the same CI run on commit 2d12abc, which ended SIGNOFF OPEN
+for this configuration.
 
 | Check | Result |
 |---|---|
