@@ -7,30 +7,26 @@ zarin_vref untrimmed reference voltage
 
 vsrc src 0 {vdd}
 
-* the default reltol leaves VREF loose by about 1.5 mV
-.options reltol=1e-6 vntol=1e-9
-
+* the operating point comes from source stepping (gmin stepping fails on the
+* bandgap's 8x emitter and only costs time); where that fails too, the
+* fallback runs the chain long enough to start
 .control
-* when plain iteration fails, let the fallback run the chain long enough to start
-optran 1 1 1 100n 60u 0
+optran 1 0 1 100n 60u 0
 save v(vref) v(xh.xdut.vbg) v(xh.xdut.xbandgap.inp) v(xh.xdut.xbandgap.inn)
-op
-let vref_op = v(vref)
-let vbg_op = v(xh.xdut.vbg)
-let offset = (v(xh.xdut.xbandgap.inp) - v(xh.xdut.xbandgap.inn)) * 1000
-set vref_op = $&vref_op
-echo "vbg_v = $&vbg_op"
-echo "bg_offset_mv = $&offset"
 
-* the fallback keeps the state where its transient stopped, so run on from
-* that point and refuse it if VREF still moves by a tenth of the 45 mV window;
-* the default tolerance is tight enough for that and much faster
-option reltol=1e-3 vntol=1e-6
+* run on from the operating point for 10 us, read the figures where the run
+* ends, and refuse the point if VREF still moves by a tenth of the 45 mV window
 tran 100n 10u
-let op_drift = abs(v(vref)[length(v(vref)) - 1] - v(vref)[0]) * 1000
+let last = length(v(vref)) - 1
+let vref_end = v(vref)[last]
+let vbg_end = v(xh.xdut.vbg)[last]
+let offset = (v(xh.xdut.xbandgap.inp)[last] - v(xh.xdut.xbandgap.inn)[last]) * 1000
+let op_drift = abs(vref_end - v(vref)[0]) * 1000
+echo "vbg_v = $&vbg_end"
+echo "bg_offset_mv = $&offset"
 echo "op_drift_mv = $&op_drift"
 if op_drift lt 4.5
-  echo "vref_v = $vref_op"
+  echo "vref_v = $&vref_end"
 else
   echo "vref_v = nan"
 end

@@ -8,35 +8,32 @@ zarin_vref temperature drift
 vsrc src 0 {vdd}
 badc vref 0 i = {iload} * max(min(v(vref) / 1.4, 1), 0)
 
-* the default reltol leaves VREF loose by about 1.5 mV, a fifth of the drift budget
-.options reltol=1e-6 vntol=1e-9
-
+* the operating point comes from source stepping (gmin stepping fails on the
+* bandgap's 8x emitter and only costs time); where that fails too, the
+* fallback runs the chain long enough to start
 .control
-* when plain iteration fails, let the fallback run the chain long enough to start
-optran 1 1 1 100n 60u 0
+optran 1 0 1 100n 60u 0
 save v(vref)
 
 * a fresh operating point at each temperature, because a dc sweep carried
-* the previous point's solution along and landed VREF a few mV off
-* each point is run on for 10 us, and the run is refused if VREF still moves
-* by a tenth of the 7.6 mV that the drift limit allows over 0 to 85 C
+* the previous point's solution along and landed VREF a few mV off; each
+* point is run on for 10 us and read where the run ends, and the run is
+* refused if VREF still moves by a tenth of the 7.6 mV that the drift limit
+* allows over 0 to 85 C
 set vmin = 10
 set vmax = 0
 set worst_drift = 0
 foreach celsius 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85
   option temp = $celsius
-  op
-  let vnow = v(vref)
+  tran 100n 10u
+  let vnow = v(vref)[length(v(vref)) - 1]
   if vnow lt $vmin
     set vmin = "$&vnow"
   end
   if vnow gt $vmax
     set vmax = "$&vnow"
   end
-  option reltol=1e-3
-  tran 100n 10u
-  option reltol=1e-6
-  let moved = abs(v(vref)[length(v(vref)) - 1] - v(vref)[0]) * 1000
+  let moved = abs(vnow - v(vref)[0]) * 1000
   if moved gt $worst_drift
     set worst_drift = "$&moved"
   end

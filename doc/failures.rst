@@ -259,6 +259,19 @@ Drift read from a loose operating point
    rail and no load (85 ppm/C). The drift bench now solves a fresh
    operating point at each temperature and reads 20 to 31 ppm/C there.
 
+Sign-off time spent in gmin stepping
+   The accuracy samples took about half of a full sign-off run, 13,500
+   CPU-seconds, because each ran gmin stepping, source stepping and the
+   transient fallback twice at a reltol of 1e-6. On the first sample of
+   each of the 12 accuracy points, source stepping at the default reltol
+   gave VREF within 10 uV of the tight solution, so the 1.5 mV above came
+   from the fallback's early stop and not from the tolerance. Both benches
+   now skip gmin stepping, take the operating point at the default
+   tolerance and read VREF where the 10 us run-on ends. The 30 samples at
+   ss, 1.9 V, 0 C took 9 s instead of 67 s with the same statistics, and
+   the drift sweep at ff took 18 s instead of 119 s, with figures within
+   0.08 ppm/C of the old ones (schematic core, signoff sim).
+
 Spurious crossing at gigahertz
    The FVF return ratio rose back to 0 dB near 5 GHz through the 1 nH rail
    and the gate capacitances, and the worst crossing read -378 degrees. The
