@@ -22,7 +22,8 @@ done
 # the controller carries no timescale of its own and has no delays
 flags="-g2012 -Wall -Wno-timescale"
 
-# a bench that fails to compile or run prints no figure
+# a bench that fails to compile or run prints no figure, and its log is
+# shown without lines that could be read as one
 run() {
   name=$1
   limit=$2
@@ -30,7 +31,7 @@ run() {
   shift 3
 
   if ! iverilog $flags -o "$work/$name.vvp" "$@" >"$work/$name.compile.log" 2>&1; then
-    cat "$work/$name.compile.log" >&2
+    grep -v ' = ' "$work/$name.compile.log" >&2
     echo "logic: $name did not compile" >&2
     return 1
   fi
@@ -42,7 +43,7 @@ run() {
     return 1
   fi
   if [ "$status" -ne 0 ]; then
-    tail -n 20 "$work/$name.log" >&2
+    tail -n 20 "$work/$name.log" | grep -v ' = ' >&2
     echo "logic: $name ended with status $status" >&2
     return 1
   fi
