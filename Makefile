@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := vref_lshift vref_bias vref_bandgap vref_filter vref_rldo_core vref_rldo_aux vref_decap vref_testmux
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout plot sim test crossings extra clean
+.PHONY: all netlist layout plot sim test crossings extra curves clean
 
 all: netlist layout
 
@@ -71,3 +71,22 @@ extra: netlist layout
 	done; \
 	signoff sim benches/extra.toml bands --corner tt --at iload=1.5m --out build/extra/bands || status=1; \
 	exit $$status
+
+# the datasheet's curves: sweeps and waveforms outside CI, drawn with matplotlib
+# from its own environment
+PLOTVENV := build/venv-plot
+
+$(PLOTVENV)/bin/python:
+	$(PYTHON) -m venv $(PLOTVENV)
+	$(PLOTVENV)/bin/pip install -q matplotlib
+
+curves: netlist layout $(PLOTVENV)/bin/python
+	@rm -rf build/curves
+	@status=0; for corner in tt ss ff; do \
+	  signoff sim benches/curves.toml rejection temperature --corner $$corner --at iload=1.5m \
+	    --out build/curves/$$corner || status=1; \
+	done; \
+	signoff sim benches/curves.toml loadstep startup --corner ss --at iload=1.5m --out build/curves/ss-wave || status=1; \
+	signoff sim benches/curves.toml noise --corner tt --at iload=0,1.5m --out build/curves/tt-noise || status=1; \
+	test $$status -eq 0
+	$(PLOTVENV)/bin/python doc/curves.py build/curves doc

@@ -1,5 +1,5 @@
 zarin_vref untrimmed reference voltage
-.include $ROOT/spice/zarin_vref.spice
+.include $ROOT/spice/vref_analog.spice
 .include $ROOT/spice/vref_rldo.spice
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/started.spice

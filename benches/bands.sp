@@ -1,5 +1,5 @@
 zarin_vref rail rejection with the outer loop and the FVF loop taken out in turn
-.include $ROOT/spice/zarin_vref.spice
+.include $ROOT/spice/vref_analog.spice
 .include $ROOT/spice/vref_rldo.spice
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/started.spice

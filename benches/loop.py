@@ -21,7 +21,7 @@ import tian  # noqa: E402
 # boundary so that the limiter and floor in the schematic leaf stay on the
 # load side, and so that the drawn core can be its extraction.
 LOOPS = [
-    ("bg", "vref_bandgap", "VBG", "xh.xdut", "xbandgap", "zarin_vref"),
+    ("bg", "vref_bandgap", "VBG", "xh.xdut", "xbandgap", "vref_analog"),
     ("rldo", "vref_rldo_core", "VSET", "xh.xdut.xrldo", "xcore", "vref_rldo"),
     ("fvf", "vref_rldo_core", "G", "xh.xdut.xrldo", "xcore", "vref_rldo"),
 ]
@@ -54,7 +54,7 @@ def environment(name, default=None):
 
 def build_deck(header, netlist_text, tmode, iload):
     cells = netlist_text
-    top = (ROOT / "spice" / "zarin_vref.spice").read_text()
+    top = (ROOT / "spice" / "vref_analog.spice").read_text()
     top += (ROOT / "spice" / "vref_rldo.spice").read_text()
     for tag, subckt, net, _, instance, parent in LOOPS:
         cells, top = tian.split_port(cells, subckt, net, top, parent, instance, tag)

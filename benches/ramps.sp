@@ -1,26 +1,31 @@
 zarin_vref start-up from rail ramps, enable pulse and late logic supply
 .include $ROOT/spice/zarin_vref.spice
+.include $ROOT/spice/vref_analog.spice
 .include $ROOT/spice/vref_rldo.spice
-.include $ROOT/benches/harness.spice
+.include $ROOT/benches/harness_logic.spice
 
 .param trail={ramp} tdig={vdig_delay} tpulse={en_pulse}
 .param ten={max(trail, tdig) + 60u}
 .param tend={ten + tpulse + 70u}
-.param tmax={trail > 100u ? 200n : 50n}
+.param tmax={trail > 100u ? 1u : 50n}
 
 vsrc src 0 pwl(0 0 {trail} {vdd})
 bvdig vdig 0 v = {vdig} * max(min((time - tdig) / 1u, 1), 0)
 
-* EN tied to VDIG except for the pulse, both selects high until VDIG has been
-* up for 3 us, as from a controller that powers up unreset
+* EN tied to VDIG except for the pulse, SCK and SDI idle, and nothing resets
+* the controller but its own power-on reset
 ben en_in 0 v = v(vdig) * (1 - max(min((time - ten) / 1n, 1), 0) + max(min((time - ten - tpulse) / 1n, 1), 0))
-bsel sel_in 0 v = v(vdig) * (1 - max(min((time - tdig - 3u) / 1n, 1), 0))
-xh src vrect vdig vdig en_in sel_in sel_in tpad vref zarin_harness
+vsck sck_in 0 0
+vsdi sdi_in 0 0
+xh src vrect vdig vdig en_in sck_in sdi_in tpad vref zarin_harness_logic
 
 .tran 10n {tend} 0 {tmax}
 
+* the controller's gates make the matrix large, where KLU is faster
+.options klu
+
 .control
-save v(vref) v(vrect)
+save v(vref) v(vrect) v(vdig) v(xh.xdut.sel_vbg) v(xh.xdut.sel_vref)
 run
 let tstop = time[length(time) - 1]
 let tfrom = tstop - 5u
@@ -28,5 +33,16 @@ meas tran vref_end avg v(vref) from=$&tfrom to=$&tstop
 meas tran vref_peak max v(vref)
 echo "vref_v = $&vref_end"
 echo "vmax_1v8_v = $&vref_peak"
+
+* the selects once the controller's supply is up
+meas tran vdig_up when v(vdig)=1.5 rise=1
+let tlogic = vdig_up + 1u
+meas tran sel_vbg_max max v(xh.xdut.sel_vbg) from=$&tlogic to=$&tstop
+meas tran sel_vref_max max v(xh.xdut.sel_vref) from=$&tlogic to=$&tstop
+let sel_max = sel_vbg_max
+if sel_vref_max gt sel_max
+  let sel_max = sel_vref_max
+end
+echo "select_max_v = $&sel_max"
 .endc
 .end

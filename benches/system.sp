@@ -1,5 +1,5 @@
 zarin_vref whole chain from a rail ramp with ripple
-.include $ROOT/spice/zarin_vref.spice
+.include $ROOT/spice/vref_analog.spice
 .include $ROOT/spice/vref_rldo.spice
 .include $ROOT/benches/harness.spice
 

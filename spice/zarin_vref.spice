@@ -1,20 +1,10 @@
 * zarin_vref top level
 
-.subckt zarin_vref VRECT VSS VDIG EN SEL_VBG SEL_VREF TPAD VREF
+.subckt zarin_vref VRECT VSS VDIG EN SCK SDI TPAD VREF
 
-* enable and test selects into the rail domain
-xshift_en VRECT VDIG VSS EN ENR ENRB vref_lshift
-xshift_vbg VRECT VDIG VSS SEL_VBG SELR_VBG SELR_VBG_B vref_lshift
-xshift_vref VRECT VDIG VSS SEL_VREF SELR_VREF SELR_VREF_B vref_lshift
+* test-mode controller on vdig, cleared by EN and the power-on reset
+xctl SCK SDI EN PORB SEL_VBG SEL_VREF VDIG VSS vref_testctl
 
-* reference chain
-xbias VRECT VSS ENR ENRB IB_BG IB_OTA vref_bias
-xbandgap VREF VSS IB_BG VBG vref_bandgap
-xfilter VBG VFILT VSS vref_filter
-xrldo VRECT VSS ENR ENRB VFILT IB_OTA VREF vref_rldo
-xdecap VREF VSS vref_decap
-
-* test pad
-xmux VRECT VSS SELR_VBG SELR_VREF VBG VREF TPAD vref_testmux
+xanalog VRECT VSS VDIG EN SEL_VBG SEL_VREF TPAD VREF PORB vref_analog
 
 .ends zarin_vref

@@ -181,3 +181,38 @@ N 3070 180 3070 300 {lab=VSS}
 N 2970 0 3030 0 {lab=OUTB}
 T {as mpo
 and mno} 2990 40 0 0 0.2 0.2 {}
+C {devices/opin.sym} 3640 0 0 0 {name=p7 lab=PORB}
+N 3070 300 3640 300 {lab=VSS}
+T {reset into vdig} 3260 -380 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 3240 0 0 0 {name=l15 sig_type=std_logic lab=OK}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 -80 0 0 {name=MPR1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3300 80 0 0 {name=MNR1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 3240 0 3280 0 {lab=OK}
+N 3280 -80 3280 80 {lab=OK}
+N 3320 -50 3320 50 {lab=ORB}
+N 3320 -110 3320 -160 {lab=VDIG}
+N 3320 -80 3380 -80 {lab=VDIG}
+N 3380 -80 3380 -160 {lab=VDIG}
+N 3320 -160 3580 -160 {lab=VDIG}
+C {devices/lab_pin.sym} 3320 -160 0 0 {name=l16 sig_type=std_logic lab=VDIG}
+N 3320 110 3320 300 {lab=VSS}
+N 3320 80 3380 80 {lab=VSS}
+N 3380 80 3380 300 {lab=VSS}
+T {ok swings to the rail, so
+thick oxide; no static current} 3340 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 -80 0 0 {name=MPR2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 80 0 0 {name=MNR2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3320 0 3480 0 {lab=ORB}
+C {devices/lab_wire.sym} 3400 0 0 0 {name=l17 sig_type=std_logic lab=ORB}
+N 3480 -80 3480 80 {lab=ORB}
+N 3520 -50 3520 50 {lab=PORB}
+N 3520 -110 3520 -160 {lab=VDIG}
+N 3520 -80 3580 -80 {lab=VDIG}
+N 3580 -80 3580 -160 {lab=VDIG}
+N 3520 110 3520 300 {lab=VSS}
+N 3520 80 3580 80 {lab=VSS}
+N 3580 80 3580 300 {lab=VSS}
+N 3520 0 3640 0 {lab=PORB}
+T {low while vdig is under the
+por threshold or the rail is
+absent; clears the controller} 3540 130 0 0 0.2 0.2 {}
