@@ -5,12 +5,13 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := vref_lshift vref_bias vref_bandgap vref_filter vref_rldo_core vref_rldo_aux vref_decap vref_testmux
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
 .PHONY: all netlist layout plot sim test crossings extra clean
 
 all: netlist layout
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/vref_testctl.spice
 
 # xschem keeps state under HOME, so each cell gets a private one to allow parallel make
 build/netlist/%.spice: xschem/%.sch
@@ -20,6 +21,15 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $< >$$home/log 2>&1; \
 	status=$$?; rm -rf $$home; test $$status -eq 0 && test -s $@ && grep -q '^\.subckt $*' $@ \
 	  || { echo "netlisting $< failed"; rm -f $@; exit 1; }
+
+# the controller's gates, from the same synthesis script as the flow bench. TMPDIR is
+# set because Yosys's abc hangs under a long one
+build/netlist/vref_testctl.spice: rtl/vref_testctl.sv flow/synth.tcl tools/verilog_to_spice.py
+	@mkdir -p build/netlist
+	@TMPDIR=/tmp LIBERTY=$(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib RTL=$< NETLIST=build/netlist/vref_testctl.v \
+	  yosys -q -l build/netlist/vref_testctl.log -c flow/synth.tcl >/dev/null 2>&1 \
+	  || { echo "synthesis of $< failed, see build/netlist/vref_testctl.log"; exit 1; }
+	@$(PYTHON) tools/verilog_to_spice.py build/netlist/vref_testctl.v $(HD)/spice/sky130_fd_sc_hd.spice $@
 
 layout: build/layout/vref_rldo_core.gds
 

@@ -86,7 +86,8 @@ that VREF supplies.
 ## Setting up
 
 The project needs the SKY130 PDK at `$PDK_ROOT/sky130A`, ngspice 45, xschem,
-Magic, KLayout, Python 3 with its venv module, and the sign-off command
+Magic, KLayout, Yosys with its built-in `read_slang`, OpenROAD with
+OpenROAD-flow-scripts at `$FLOW_HOME`, Python 3 with its venv module, and the sign-off command
 `signoff`, which judges every row of the specification and checks the drawn
 RLDO core (DRC, LVS, extraction). Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
@@ -112,9 +113,12 @@ with KLayout's Python module (`PYTHON_EXE`).
 | `xschem/*.sch` | leaf cells, xschem schematics edited directly |
 | `layout/` | Magic script of the RLDO core (`make layout`) and its picture (`make plot`, needs KLayout's Python module) |
 | `spice/zarin_vref.spice`, `spice/vref_rldo.spice` | top level, and the RLDO joining its drawn core and its schematic leaf |
-| `benches/*.sp`, `benches/loop.py` | sign-off benches, one per bench name of the limits, and the benches of `benches/crossings.toml` and `benches/extra.toml` |
-| `benches/blocks/` | block benches used while designing, with their own configurations |
+| `benches/*.sp`, `benches/loop.py`, `benches/flow.sh` | sign-off benches, one per bench name of the limits, and the benches of `benches/crossings.toml` and `benches/extra.toml` |
+| `benches/blocks/` | block benches used while designing, with their own configurations (`testctl.toml` runs the controller's gate-level netlist) |
 | `tools/tian.py` | loop gain by Tian's double injection on any netlist |
+| `flow/` | the controller's Yosys script, OpenROAD flow configuration, timing constraints and the checks of its routed database |
+| `tools/verilog_to_spice.py` | gate-level Verilog to a SPICE subcircuit of the kit's standard cells |
+| `tools/flow_figures.py` | worst slack and violation count of the flow bench from its timing and routing results |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | project tests, test cases and planted faults |
 | `doc/` | design review, design failures |
@@ -263,3 +267,79 @@ slowest case, and the test mux's error at the pad stayed within 0.54 mV.
 The load step at ff with high resistance and capacitance leaves only 6 %
 of margin, and the floor there takes 14.5 us with the ADC load, which the
 start-up item in `signoff/pending` already covers.
+
+## Test-mode controller implementation
+
+`flow/synth.tcl` synthesises `rtl/vref_testctl.sv` with Yosys
+(`read_slang`) onto sky130_fd_sc_hd at the typical Liberty corner. The
+result is 52 cells of 760 um2, of which 22 are `dfrtp_1` flip-flops
+whose asynchronous clear is EN and POR_N combined. `benches/flow.sh` takes
+that netlist through the kit's stock OpenROAD flow (sky130hd, a 60 by
+60 um die, `CORNERS = slow fast`) to the final database, then times the
+routed database in OpenSTA with each corner loaded on its own and checks
+its routing. It prints `worst_slack_ns`, the least setup, hold, recovery
+or removal slack of either corner, and `violations`, the sum of routing
+DRC markers, antenna violations and unrouted nets. Its work folder is
+`$SIGNOFF_DIR/flow`, or a temporary folder outside the project that is
+removed after a clean run.
+
+| Constraint | Value |
+|---|---|
+| SCK period | 50 ns (20 MHz), only rising edges are used |
+| SDI, EN, POR_N at the pins | change 5 to 20 ns after a rising SCK edge, so 30 ns of setup and 5 ns of hold |
+| SEL_VBG, SEL_VREF | settle within one SCK period into 10 fF |
+| input drive | sky130_fd_sc_hd__buf_2 on every input |
+| derate | 0.95 early and 1.05 late, on cell and net delays |
+| slow corner | ss_100C_1v60 Liberty, maximum RC (`rules.openrcx.sky130A.max.calibre`) |
+| fast corner | ff_n40C_1v95 Liberty, minimum RC (`rules.openrcx.sky130A.min.calibre`) |
+
+The two Liberty corners cover VDIG from 1.6 to 1.95 V over 0 to 85 C.
+Recovery and removal time the rising edge of EN and POR_N against SCK, so
+the tester must release EN between 5 ns after one rising SCK edge and
+30 ns before the next. The flow repairs hold at both corners with a
+margin of 0.1 ns.
+
+`bash benches/flow.sh` on this machine (2 cores, 80 to 85 s, of which the
+flow takes about 75 s) gave the slack below in ns, with no DRC marker, no
+antenna violation and no unrouted net, so `worst_slack_ns = 0.2244` and
+`violations = 0`.
+
+| Corner | Setup | Hold | Recovery | Removal | Output setup | Output hold |
+|---|---|---|---|---|---|---|
+| slow | 29.92 | 0.726 | 29.53 | 4.650 | 47.85 | 1.673 |
+| fast | 30.01 | 0.224 | 29.79 | 4.935 | 49.26 | 0.572 |
+
+Setup is set by the 20 ns of input delay, and the register-to-register
+paths alone would leave about 48 ns. The same script with SCK tightened
+to 1.2 ns printed a worst slack of −1.93 ns.
+
+### Gate-level netlist
+
+`make netlist` also writes `build/netlist/vref_testctl.spice` from the same
+Yosys script. `tools/verilog_to_spice.py` turns the gate-level Verilog into
+`.subckt vref_testctl SCK SDI EN POR_N SEL_VBG SEL_VREF VDIG VSS`, with each
+cell's pins in the order of the kit's own subcircuit and VPWR and VPB on
+VDIG, VGND and VNB on VSS. An unknown cell, an unconnected input, a
+constant or a line that it cannot read stops it. signoff supplies the
+kit's subcircuit of every sky130_fd_sc_hd cell that a deck or a listed
+netlist instantiates, so only `vref_testctl` itself needs to be listed.
+
+`benches/blocks/vref_testctl_frame.sp` (`signoff sim
+benches/blocks/testctl.toml frame`) powers the netlist from VDIG, clocks a
+VBG frame (0xA5, 1, 0xE) into it at 20 MHz through 50 ohm sources with
+2 ns edges, then three more SCK edges. At every corner SEL_VBG stayed at
+0 V through the break-before-make gap and rose to VDIG after the third
+edge, and SEL_VREF stayed at 0 V.
+
+| Corner | VDIG | SEL_VBG after the third SCK edge | Run time |
+|---|---|---|---|
+| tt | 1.8 V | 0.53 ns | 148 s |
+| ss | 1.6 V | 1.00 ns | 134 s |
+| ff | 1.95 V | 0.32 ns | 141 s |
+
+Each run covers 1.3 us at a 0.1 ns step. With a 1 ns step at tt the
+`active` register missed its load on the third edge and SEL_VBG never
+rose, so a switching copy needs a fine step. At tt an idle copy (EN high,
+SCK and SDI low) added 87 s to a 100 us transient at 10 ns steps, which
+took 1.2 s without it. That run made 20,310 Newton iterations, so the
+netlist costs about 4.3 ms for each iteration.
