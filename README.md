@@ -70,8 +70,8 @@ than its 120.
 | VREF disturbance from a 1 V step on the idle test pad | at most 0.5 | 0.014 | mV | ss temp=0 vdd=1.9 | 0 | 0.014 | met on the schematic (stretch) |
 
 Rows marked not measured belong to the real-number model, the test-mode
-controller and its flow, which are not built yet. The remaining misses are
-listed in `signoff/pending`.
+controller and its flow, which were not built at that commit. The remaining
+misses are listed in `signoff/pending`.
 
 The benches print more than their rows. In the earlier full run at commit
 477ea2d, whose rows gave the same figures: the operating points of the
@@ -112,9 +112,11 @@ with KLayout's Python module (`PYTHON_EXE`).
 | `xschem/*.sch` | leaf cells, xschem schematics edited directly |
 | `layout/` | Magic script of the RLDO core (`make layout`) and its picture (`make plot`, needs KLayout's Python module) |
 | `spice/zarin_vref.spice`, `spice/vref_rldo.spice` | top level, and the RLDO joining its drawn core and its schematic leaf |
-| `benches/*.sp`, `benches/loop.py` | sign-off benches, one per bench name of the limits, and the benches of `benches/crossings.toml` and `benches/extra.toml` |
+| `benches/*.sp`, `benches/loop.py`, `benches/model.py` | sign-off benches, one per bench name of the limits, and the benches of `benches/crossings.toml` and `benches/extra.toml` |
+| `model/`, `benches/model_tb.sv` | real-number SystemVerilog model of the blocks and its testbenches |
 | `benches/blocks/` | block benches used while designing, with their own configurations |
 | `tools/tian.py` | loop gain by Tian's double injection on any netlist |
+| `tools/vectfit.py`, `tools/waveform.py` | rational fits of frequency responses, and the measurements on the model's records |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | project tests, test cases and planted faults |
 | `doc/` | design review, design failures |
@@ -263,3 +265,115 @@ slowest case, and the test mux's error at the pad stayed within 0.54 mV.
 The load step at ff with high resistance and capacitance leaves only 6 %
 of margin, and the floor there takes 14.5 us with the ADC load, which the
 start-up item in `signoff/pending` already covers.
+
+## Real-number model
+
+The SystemVerilog model in `model/` carries the chain at its operating
+point, with one module for each block. It is linear about the operating
+point of its block simulations, so it is meant for steady operation and not
+for start-up. Every parameter is written by the `model` bench into a package
+`vref_fit` in its run folder, and the remaining numbers are design values:
+the corner's rail, 100 mV peak-to-peak of 13.56 MHz ripple on the source,
+1 ohm and 1 nH to the shared node, the neighbour's 0.4 and 20 mA, and the
+ADC's 1.5 mA.
+
+| Module | Contents | Parameters from |
+|---|---|---|
+| `vref_bias_model` | start-up delay after EN, bias currents and the bias cell's rail current | transient of the bias cell with ENR stepped |
+| `vref_bandgap_model` | VBG(T) = VBG0 + TC1 (T - T0) + TC2 (T - T0)^2 through the operating point, its response to VREF and to the rail (through its bias current), its output resistance | a DC sweep of temperature, two AC runs and an AC current into VBG |
+| `vref_filter_model` | R and C, with the current of the RLDO's reference input injected into VFILT | AC run of the filter alone |
+| `vref_rldo_model` | output current as a Norton source: shared poles, direct and capacitive terms from the rail, VREF and VFILT, which hold the outer loop (the low poles) and the FVF loop (those near and above 1 MHz); the reference input's gate capacitances to the rail, VREF and VFILT | three AC runs with VREF held by 1 F |
+| `vref_decap_model` | C behind its series R | AC run of the decoupling |
+| `zarin_vref_model` | the blocks joined, the rail with its ripple, the neighbour's load and the ADC's load | design values |
+| `vref_poles` | a fitted response: shared poles, direct and capacitive terms | used by the bandgap and the RLDO |
+
+The RLDO's and the bandgap's responses are rational fits by vector fitting,
+with poles shared by the inputs of a block. The RLDO is fitted from 10 Hz to
+200 MHz. The bandgap is fitted up to 5 MHz, above which the filter takes its
+output 37 dB down or more. The reference input's capacitances are fitted
+from 10 kHz to 1 MHz, where VFILT still reaches VREF through the outer loop.
+Each state is discretised exactly for inputs that are linear over a step
+(first-order hold), which keeps the modal terms of a response in phase with
+its direct terms. Every block updates at a fixed step of 1 ns, 74 steps a
+ripple period, so the neighbour's 1 ns edge takes one step. All blocks
+update on the same clock edge and see one another's outputs of the step
+before.
+
+The model runs in Icarus Verilog (`iverilog -g2012`, `vvp`) on three
+testbenches in `benches/model_tb.sv`:
+
+| Testbench | Stimulus | Result |
+|---|---|---|
+| `model_step_tb` | the RLDO and decoupling models alone with VFILT held, the ADC's load stepped by 10 uA | compared with the same step on the transistors, as the worst misfit relative to the largest excursion (`fit_step_pct`) |
+| `model_psr_tb` | the whole model, ripple on the source, neighbour at 20 mA, 10 us of settling and 20 us of record | rejection from VRECT to VREF at 13.56 MHz, by least squares against the tone with an offset and a drift (`model_rej_13m56_db`) |
+| `model_record_tb` | ripple, the neighbour's load and the SAR's charge, 100 us of settling and 10 ms of record | VREF at every bit decision and its mean over the record |
+
+The neighbour's load starts at 20 mA, where the operating point was taken,
+and alternates between 20 and 0.4 mA with 1 ns edges. Each level is held for
+a whole number of ns drawn uniformly from 1 to 20 us by `$dist_uniform` with
+seed 1. The SAR converts at 100 kS/s: 1 us of tracking, then ten bit periods
+of 0.9 us. Its DAC is binary with 1 pF in all, and each trial draws, at the
+start of its bit period, the charge that takes its capacitor's bottom plate
+from VSS to VREF (0.75 pC for the first trial). The top plate's move is left
+out. VREF is sampled at the end of each bit period, where the comparator
+decides. `ref_error_lsb` is the largest deviation of these 10000 samples from
+the mean of VREF over the record, in LSB of 1.5 V / 1024.
+
+`psr_error_db` compares `model_rej_13m56_db` with the whole chain's
+rejection at 13.56 MHz, which the bench takes by running the `psr` bench's
+own deck at the corner's rail and temperature with the 1.5 mA ADC load. At
+typical the RLDO core in that run, as in the block runs, is its extraction.
+
+### Results
+
+`signoff sim` of the `model` bench at each corner (2026-12-22), each run
+on one core, two at a time. The RLDO core is its extraction and the other
+cells are schematics.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| `psr_error_db` | 0.060 | 0.034 | 0.054 | at most 3, at tt |
+| `ref_error_lsb` | 0.379 | 0.511 | 0.358 | at most 0.5 |
+| `model_rej_13m56_db` | 45.04 | 44.32 | 45.22 | |
+| `chain_rej_13m56_db` | 45.10 | 44.35 | 45.27 | |
+| `ref_error_mv` | 0.555 | 0.749 | 0.525 | |
+| `fit_rail_db`, `fit_zout_db`, `fit_reference_db` | 0.03, 0.06, 0.10 | 0.14, 0.07, 0.39 | 0.03, 0.08, 0.11 | |
+| `fit_bandgap_db`, `fit_vbg_uv` | 0.21, 18 | 0.17, 34 | 0.31, 30 | |
+| `fit_pin_db` | 2.10 | 2.41 | 1.85 | |
+| `fit_step_pct` | 0.82 | 0.82 | 2.09 | |
+| RLDO poles | 8 | 6 | 8 | |
+| run time | 2 min 5 s | 2 min 12 s | 2 min 2 s | |
+
+The reference error misses its limit at ss (1.9 V, 0 C) by 2 %. Over the
+first 4 ms of the same record at ss, the worst deviation is 0.745 mV with
+everything on, 0.467 mV without the ripple, 0.312 mV with the neighbour held
+at 20 mA and 0.727 mV without the SAR's charge. The worst decisions fall where
+a dip from an edge meets a ripple peak, and the 13.56 MHz rejection at ss
+(44.3 dB) leaves 0.30 mV of ripple, more than the 0.25 mV that the budget
+gives it.
+
+The model was also checked once against the `loadstep` bench at ss, 1.9 V,
+0 C and 1.5 mA, which it was not fitted to: a 0.4 to 20 to 0.4 mA pulse with
+no ripple gave 0.851 mV peak-to-peak on the model against 0.838 mV on the
+transistors, with dips of 0.430 and 0.428 mV.
+
+The planted fault `tests/faults/decap_units_left_out.patch` leaves two of
+the four gate-capacitor units out of `vref_decap`, which keeps 1.21 nF of
+decoupling. The model's parameters follow it, and `ref_error_lsb` rises to
+0.573 at tt and 0.557 at ff, both over the limit, while the 13.56 MHz
+rejection of the chain falls to 40.49 dB at tt. At ss the figure misses
+without the fault as well.
+
+### Limits of the model
+
+- The model is linear about its operating point. A 100 uA load step
+  already leaves 6.5 % of misfit against the transistors, where 10 uA
+  leaves 0.8 %.
+- Start-up is not modelled. The enable only delays `ready` by the bias
+  core's start-up time.
+- The IP's rail current is held at its operating value.
+- The reference input's capacitances miss its measured currents by up to
+  2.4 dB inside their band, mostly in the VREF term near 1 MHz. Without them
+  the model's rejection at 10 kHz would be about 4 dB too high at typical.
+- The project tests of `tools/vectfit.py` and `tools/waveform.py` import
+  numpy.
