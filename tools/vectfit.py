@@ -1,9 +1,8 @@
 """Rational fits of sampled frequency responses by vector fitting.
 
 The responses of one fit share their poles, so a block with several inputs
-and one output can be realised with one state per pole. Poles are kept in
-the left half plane. Complex poles come in conjugate pairs, of which only
-the member with positive imaginary part is stored.
+and one output needs one state per pole. Complex poles are stored once, as
+the member of the pair with positive imaginary part.
 """
 
 import numpy as np

@@ -1,8 +1,4 @@
-"""Measurements on simulated records: tone amplitude, worst deviation, step misfit.
-
-Every reader refuses a missing, empty or garbled file, and every measurement
-refuses a record too short to hold what it measures.
-"""
+"""Measurements on simulated records, which refuse missing, garbled or too short input."""
 
 import math
 import pathlib
