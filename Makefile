@@ -56,7 +56,7 @@ VENV := build/venv
 
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q pytest
+	$(VENV)/bin/pip install -q pytest numpy
 
 test: netlist layout $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
