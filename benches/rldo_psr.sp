@@ -10,7 +10,7 @@ ineighbour vrect 0 20m
 * enable and bias
 vdig vdig 0 {vdig}
 ven en 0 {vdig}
-xshift vrect vdig 0 en enr enrb vref_lshift
+xshift vrect vdig 0 en enr enrb porb vref_lshift
 xbias vrect 0 enr enrb ib_bg ib_ota vref_bias
 
 * the bandgap's bias input diode, supplied from vref as in the chain

@@ -7,7 +7,9 @@ through it and reported the faults they could show. A second reading of the
 plan added cases S1 to S3. The first cut of the whole circuit was then read
 as netlists and waveforms (cases F1 to F10), and the RLDO change that
 followed was reviewed before it was built by a reviewer who had only the
-specification, the plan and the proposed change (cases C1 to C7). Every
+specification, the plan and the proposed change (cases C1 to C7). Cases L1
+to L6 were found while the model, the controller and its flow were built
+and joined to the circuit. Every
 fault below changed the plan, the circuit or a bench, and each names the
 row or printed figure that covers it. Where that figure is still missed it
 is listed in ``signoff/pending``.
@@ -169,7 +171,8 @@ is listed in ``signoff/pending``.
      - medium
      - Codes 3 to 15 are invalid frames that leave the mode unchanged, and
        the logic bench sends frames back to back.
-     - ``logic_bench``, which comes with the controller
+     - ``logic_bench``: every ordered pair of valid frames is sent back to
+       back, and each of the 16 codes is sent with a mode in force
    * - F1
      - Load step at ss, 1.9 V, 0 C, 1.5 mA: 2.00 mV peak-to-peak. The FVF
        had 19.6 dB at DC and crossed over at 165 kHz, because MC carried only
@@ -333,3 +336,60 @@ is listed in ``signoff/pending``.
      - None needed: the copy given for review had them stripped, and the
        project's netlists take them from the kit's symbols.
      - ``make netlist``
+   * - L1
+     - VDIG can arrive long before the rail (1 ms ramp). The power-on reset
+       lives in the rail-side level shifter, so a reset taken only from its
+       VDIG detector reads as released while VRECT is still absent, and the
+       controller powers up unreset.
+     - medium
+     - The level shifter gives the controller PORB on VDIG, a buffer of its
+       rail-side OK signal, which stays low until both VRECT and VDIG are
+       up. EN low clears the controller as well.
+     - ``start_up`` (``ramps`` starts the controller's gate-level netlist
+       unreset with both ramps and a late VDIG, and prints
+       ``select_max_v``)
+   * - L2
+     - Because the frame register slides one bit an edge, an invalid frame
+       of code 11 followed by one of code 10 or 11 holds a valid VREF frame
+       across their boundary, and a VBG frame cut after 15 bits is completed
+       by an idle-low SDI.
+     - low
+     - None in the logic: valid frames sent back to back never form a false
+       frame. The datasheet states both cases.
+     - ``logic_bench`` checks both cases as documented behaviour
+   * - L3
+     - A bench that starts the whole top from an operating point leaves the
+       controller's registers in whatever state the solver found, possibly
+       one that no reset reaches (a mode in force with no select raised).
+     - medium
+     - ``testpad`` sets the registers' reset state by node-sets and clocks a
+       VBG frame, and ``iq`` clocks a VBG and then an IDLE frame, which
+       reach their modes from any state. Benches where no logic acts use the
+       analog level below the controller.
+     - ``test_pad`` (``vbg_mode_us``), ``quiescent`` (refuses a run whose
+       selects are high)
+   * - L4
+     - ngspice's default time-step control let the gate-level flip-flops
+       lose their data: with steps of 100 ns allowed, the shift register
+       missed bits and the mode never loaded.
+     - medium
+     - The benches that clock the controller force steps of a few ns while
+       SCK runs, by a pulse source on a resistor, and use KLU.
+     - ``test_pad`` (a frame that does not load leaves the pad at 0 V)
+   * - L5
+     - With 2 nF of decoupling the model's reference error was 0.511 LSB at
+       ss, 1.9 V, 0 C against 0.5 LSB, because 44.3 dB of rejection at
+       13.56 MHz left 0.30 mV of ripple against the 0.25 mV of the budget.
+     - high
+     - Decoupling grown to five gate and five MIM units (2.5 nF, about
+       0.25 mm2).
+     - ``reference_error`` at every corner, ``rejection_13m56``
+   * - L6
+     - The release of EN and of the power-on reset is not synchronised to
+       SCK.
+     - low
+     - None in the logic. The flow times recovery and removal against SCK,
+       and the datasheet gives the window in which the tester may release
+       EN.
+     - ``flow_slack``
+

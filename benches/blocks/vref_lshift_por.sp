@@ -9,14 +9,14 @@ vdig vdig 0 pwl(0 0 20u 0 30u {vdig} 120u {vdig} 130u 0)
 * x1 input tied to VDIG, x2 toggled with 1 ns edges, x3 input low
 vr1 vrect r1 0
 vd1 vdig d1 0
-x1 r1 d1 0 d1 out1 outb1 vref_lshift
+x1 r1 d1 0 d1 out1 outb1 porb1 vref_lshift
 vr2 vrect r2 0
 vd2 vdig d2 0
 vin in2 0 pwl(0 0 50u 0 50.001u {vdig} 70u {vdig} 70.001u 0 90u 0 90.001u {vdig})
-x2 r2 d2 0 in2 out2 outb2 vref_lshift
+x2 r2 d2 0 in2 out2 outb2 porb2 vref_lshift
 vr3 vrect r3 0
 vd3 vdig d3 0
-x3 r3 d3 0 0 out3 outb3 vref_lshift
+x3 r3 d3 0 0 out3 outb3 porb3 vref_lshift
 
 * gate loads of the consumers
 cl1 out1 0 20f
