@@ -95,6 +95,7 @@ curves: netlist layout $(PLOTVENV)/bin/python
 	@status=0; for corner in tt ss ff; do \
 	  signoff sim benches/curves.toml rejection temperature --corner $$corner --at iload=1.5m \
 	    --out build/curves/$$corner || status=1; \
+	  signoff sim benches/curves.toml off --corner $$corner --out build/curves/$$corner-off || status=1; \
 	done; \
 	signoff sim benches/curves.toml loadstep startup --corner ss --at iload=1.5m --out build/curves/ss-wave || status=1; \
 	signoff sim benches/curves.toml noise --corner tt --at iload=0,1.5m --out build/curves/tt-noise || status=1; \

@@ -22,10 +22,16 @@ vsdi sdi_in 0 pwl(0n 0 450n 0 452n {vdig} 550n {vdig} 552n 0 650n 0 652n {vdig} 
 + 3652n 0)
 xh src vrect vdig vdig_drv en_in sck_in sdi_in tpad vref zarin_harness_logic
 
-* steps of at most a few ns while the clock runs, because the gate-level
-* flip-flops lose their data with longer ones
-vtick tick 0 pulse(0 1 400n 1n 1n 3n 10n 380)
-rtick tick 0 1k
+* steps of a fraction of a ns for a few ns after every SCK edge, because the
+* gate-level flip-flops lose their data with longer ones
+vtick0 tick0 0 pulse(0 1 500n 0.25n 0.25n 0.25n 50n 72)
+vtick1 tick1 0 pulse(0 1 501n 0.25n 0.25n 0.25n 50n 72)
+vtick2 tick2 0 pulse(0 1 502n 0.25n 0.25n 0.25n 50n 72)
+vtick3 tick3 0 pulse(0 1 503n 0.25n 0.25n 0.25n 50n 72)
+rtick0 tick0 0 1k
+rtick1 tick1 0 1k
+rtick2 tick2 0 1k
+rtick3 tick3 0 1k
 
 * the controller's gates make the matrix large, where KLU is faster
 .options klu

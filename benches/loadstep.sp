@@ -13,8 +13,10 @@ badc vref 0 i = {iload} * max(min(v(vref) / 1.4, 1), 0)
 ineighbour vrect 0 pwl(0 0.4m 5u 0.4m 5.001u 20m 35u 20m 35.001u 0.4m)
 
 .control
-* when plain iteration fails, let the fallback run the chain long enough to start
-optran 1 1 1 100n 150u 0
+* when plain iteration fails, step the sources and then let the fallback run
+* the chain long enough to start; gmin stepping is skipped because it drives
+* the filter's res_xhigh_po so far that its voltage coefficient overflows
+optran 1 0 1 100n 150u 0
 save v(vref) v(vrect)
 tran 1n 65u 0 20n
 meas tran vref_start avg v(vref) from=3u to=5u

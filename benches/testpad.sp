@@ -21,10 +21,16 @@ vsdi sdi_in 0 pwl(0n 0 450n 0 452n {vdig} 550n {vdig} 552n 0 650n 0 652n {vdig} 
 + 752n 0 950n 0 952n {vdig} 1050n {vdig} 1052n 0 1150n 0 1152n {vdig} 1250n {vdig}
 + 1252n 0 1550n 0 1552n {vdig} 1950n {vdig} 1952n 0)
 
-* steps of at most a few ns while the clock runs, because the gate-level
-* flip-flops lose their data with longer ones
-vtick tick 0 pulse(0 1 400n 1n 1n 3n 10n 220)
-rtick tick 0 1k
+* steps of a fraction of a ns for a few ns after every SCK edge, because the
+* gate-level flip-flops lose their data with longer ones
+vtick0 tick0 0 pulse(0 1 500n 0.25n 0.25n 0.25n 50n 40)
+vtick1 tick1 0 pulse(0 1 501n 0.25n 0.25n 0.25n 50n 40)
+vtick2 tick2 0 pulse(0 1 502n 0.25n 0.25n 0.25n 50n 40)
+vtick3 tick3 0 pulse(0 1 503n 0.25n 0.25n 0.25n 50n 40)
+rtick0 tick0 0 1k
+rtick1 tick1 0 1k
+rtick2 tick2 0 1k
+rtick3 tick3 0 1k
 
 xh src vrect vdig vdig_drv en_in sck_in sdi_in tpad vref zarin_harness_logic
 

@@ -224,6 +224,43 @@ Test mux too slow at ss
    a 1.9 V rail at 0 C and left 4.5 mV of unsettled error. Each PMOS well is
    tied to its half's outer node, at W of 20 um.
 
+Model, controller and decoupling
+--------------------------------
+
+Reference error missed at ss
+   The first model run gave a reference error of 0.511 LSB at ss, 1.9 V,
+   0 C against 0.5 LSB (0.379 at tt, 0.358 at ff). Its worst decisions fall
+   where a dip from the neighbour's edge meets a ripple peak, and 44.3 dB
+   of rejection at 13.56 MHz left 0.30 mV of ripple, over the 0.25 mV of
+   the budget. The decoupling grew from four to five gate and MIM units
+   (2.5 nF). The whole chain's rejection at ss went from 46.5 to 48.0 dB
+   and the load step from about 0.80 to 0.76 mV (schematic core), the FVF
+   margin at ff rose to 53 degrees (extracted core), and the reference
+   error fell to 0.455 LSB at ss, 0.332 at tt and 0.307 at ff.
+
+Model rejection too high at low frequency
+   Without the gate capacitances of the RLDO's reference input, which feed
+   rail and VREF current back into VFILT, the model's rejection at 10 kHz
+   came out about 4 dB above the transistors' at typical. They are fitted
+   from 10 kHz to 1 MHz and carried by the filter model.
+
+Gate-level flip-flops lost their data
+   In the first whole-chain run with the controller's netlist, the shift
+   register missed bits and the mode never loaded, while the same netlist
+   worked alone at a 0.1 ns step. ngspice let its steps grow to the bench's
+   100 ns limit between clock edges, and the flip-flops' internal nodes
+   rang with the trapezoidal rule. Gear integration was worse. A pulse
+   source on a resistor now forces steps of a few ns while SCK runs, and
+   the frame loads at every corner.
+
+Controller cost in the chain
+   The netlist's 52 cells cost about 3.4 ms of every Newton iteration,
+   more than the analog chain, so ``ramps`` took 72 s instead of 27 s at a
+   1 ms ramp (tt, 2.2 V). The 1 ms ramp now allows steps of 1 us, which
+   moved the figures by 0.3 mV at most at the two ss points compared. The
+   benches that carry the controller use KLU, and benches where no logic
+   acts use the analog level below it.
+
 Benches and measurement
 -----------------------
 
