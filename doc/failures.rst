@@ -250,8 +250,23 @@ Gate-level flip-flops lost their data
    worked alone at a 0.1 ns step. ngspice let its steps grow to the bench's
    100 ns limit between clock edges, and the flip-flops' internal nodes
    rang with the trapezoidal rule. Gear integration was worse. A pulse
-   source on a resistor now forces steps of a few ns while SCK runs, and
-   the frame loads at every corner.
+   source on a resistor that forced steps of a few ns while SCK ran still
+   lost the frame in 4 of the 24 test-pad runs at tt, 0 C in a full
+   sign-off run. Four such sources now force steps of 0.25 ns for the
+   4 ns after every SCK edge, and the three of those points rerun loaded
+   the frame at 2.30 us.
+
+Test-pad operating point never finished
+   The fourth point (tt, 1.9 V, 0 C, pad precharged to 1.5 V) ran into
+   sign-off's 30-minute time-out, twice. Gmin and source stepping failed on
+   a singular matrix at the fold's cascode line, and ngspice's transient
+   fallback then made no progress for more than 12 minutes, with or
+   without a supply ramp inside it. The testpad bench now starts from a
+   10 us rail ramp, lets the power-on reset clear the controller and
+   clocks the frame at 60 us, and the iq bench starts the same way and
+   sends no frame. That point gave 0.304 mV in 2 minutes, and iq at tt,
+   2.5 V, 85 C gave 109.86 uA as before, in 24 s instead of several
+   minutes.
 
 Controller cost in the chain
    The netlist's 52 cells cost about 3.4 ms of every Newton iteration,
