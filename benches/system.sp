@@ -18,16 +18,10 @@ xh src vrect vdig vdig_drv en_in selbg_in selref_in tpad vref zarin_harness
 bneighbour vrect 0 i = 20m * max(min(v(vrect) / 1.5, 1), 0)
 badc vref 0 i = {iload} * max(min(v(vref) / 1.4, 1), 0)
 
-* quadrature products for the ripple tone
-bvs vs 0 v = v(vref) * sin(2*pi*fripple*time)
-bvc vc 0 v = v(vref) * cos(2*pi*fripple*time)
-brs rs 0 v = v(vrect) * sin(2*pi*fripple*time)
-brc rc 0 v = v(vrect) * cos(2*pi*fripple*time)
-
-.tran 1n 110u 0 3n
+.tran 1n 80u 0 5n
 
 .control
-save v(vref) v(vrect) v(vs) v(vc) v(rs) v(rc) v(xh.xdut.vbg) v(xh.xdut.vfilt) v(xh.xdut.xbias.yo)
+save v(vref) v(vrect) v(xh.xdut.vbg) v(xh.xdut.vfilt) v(xh.xdut.xbias.yo)
 run
 
 * start-up: bias core, VREF at its floor, the floor's level while the
@@ -38,24 +32,30 @@ meas tran filter_on when v(xh.xdut.vfilt)=1.1 rise=1
 let floor_delay_us = (floor_on - bias_on) * 1e6
 let floor_from = floor_on + 0.5u
 meas tran floor_v min v(vref) from=$&floor_from to=$&filter_on
-meas tran vbg_peak max v(xh.xdut.vbg) from=0 to=100u
-meas tran vbg_final avg v(xh.xdut.vbg) from=100u to=110u
+meas tran vbg_peak max v(xh.xdut.vbg) from=0 to=70u
+meas tran vbg_final avg v(xh.xdut.vbg) from=70u to=80u
 let vbg_overshoot_pct = (vbg_peak / vbg_final - 1) * 100
 echo "floor_delay_us = $&floor_delay_us"
 echo "vbg_overshoot_pct = $&vbg_overshoot_pct"
 
 * settling and the ripple tone over 100 periods; the integrals come from a
-* 1 ns grid so that only the figures are printed
+* 1 ns grid so that only the figures are printed. The window is not a whole
+* number of periods, so each mean is taken out before the products, or the
+* 1.5 V of VREF leaks into them
 meas tran vref_40u avg v(vref) from=39.63u to=40.37u
-meas tran vref_final avg v(vref) from=100u to=110u
+meas tran vref_final avg v(vref) from=70u to=80u
 let settle = abs(vref_40u / vref_final - 1) * 100
 set settle = $&settle
 set vref_final = $&vref_final
-linearize v(vs) v(vc) v(rs) v(rc)
-let first = 102000
-let last = 109374
-let ref_amp = sqrt(mean(v(vs)[first,last])^2 + mean(v(vc)[first,last])^2)
-let rail_amp = sqrt(mean(v(rs)[first,last])^2 + mean(v(rc)[first,last])^2)
+linearize v(vref) v(vrect)
+let first = 72000
+let last = 79374
+let t = time[first,last]
+let w = 2 * pi * 13.56e6
+let ref = v(vref)[first,last] - mean(v(vref)[first,last])
+let rail = v(vrect)[first,last] - mean(v(vrect)[first,last])
+let ref_amp = sqrt(mean(ref * sin(w * t))^2 + mean(ref * cos(w * t))^2)
+let rail_amp = sqrt(mean(rail * sin(w * t))^2 + mean(rail * cos(w * t))^2)
 let rejection = 20 * log10(rail_amp / ref_amp)
 let good = abs($vref_final / 1.5 - 1) lt 0.03
 let rail_pp_mv = rail_amp * 4 * 1000

@@ -8,7 +8,7 @@ plan added cases S1 to S3. The first cut of the whole circuit was then read
 as netlists and waveforms (cases F1 to F10), and the RLDO change that
 followed was reviewed before it was built by a reviewer who had only the
 specification, the plan and the proposed change (cases C1 to C7). Cases L1
-to L6 were found while the model, the controller and its flow were built
+to L7 were found while the model, the controller and its flow were built
 and joined to the circuit. Every
 fault below changed the plan, the circuit or a bench, and each names the
 row or printed figure that covers it. Where that figure is still missed it
@@ -362,10 +362,10 @@ is listed in ``signoff/pending``.
        controller's registers in whatever state the solver found, possibly
        one that no reset reaches (a mode in force with no select raised).
      - medium
-     - ``testpad`` sets the registers' reset state by node-sets and clocks a
-       VBG frame, and ``iq`` clocks a VBG and then an IDLE frame, which
-       reach their modes from any state. Benches where no logic acts use the
-       analog level below the controller.
+     - ``testpad`` and ``iq`` start from a rail ramp, so the power-on reset
+       clears the registers as it does in use, and ``testpad`` then clocks a
+       VBG frame. Benches where no logic acts use the analog level below the
+       controller.
      - ``test_pad`` (``vbg_mode_us``), ``quiescent`` (refuses a run whose
        selects are high)
    * - L4
@@ -373,8 +373,9 @@ is listed in ``signoff/pending``.
        lose their data: with steps of 100 ns allowed, the shift register
        missed bits and the mode never loaded.
      - medium
-     - The benches that clock the controller force steps of a few ns while
-       SCK runs, by a pulse source on a resistor, and use KLU.
+     - The benches that clock the controller force steps of 0.25 ns for
+       the 4 ns after every SCK edge, by pulse sources on resistors, and use
+       KLU.
      - ``test_pad`` (a frame that does not load leaves the pad at 0 V)
    * - L5
      - With 2 nF of decoupling the model's reference error was 0.511 LSB at
@@ -392,4 +393,12 @@ is listed in ``signoff/pending``.
        and the datasheet gives the window in which the tester may release
        EN.
      - ``flow_slack``
-
+   * - L7
+     - The operating point of the whole top with its gates failed in gmin
+       and source stepping at tt, 1.9 V, 0 C with the pad precharged to
+       1.5 V, and ngspice's transient fallback then ran into sign-off's
+       30-minute time-out.
+     - medium
+     - ``testpad`` and ``iq`` start from a 10 us rail ramp, whose operating
+       point has the rail at 0 V, and measure once the chain has settled.
+     - ``test_pad`` and ``quiescent`` at every point of their rows

@@ -324,6 +324,31 @@ Sign-off time spent in gmin stepping
    the drift sweep at ff took 18 s instead of 119 s, with figures within
    0.08 ppm/C of the old ones (schematic core, signoff sim).
 
+Ripple measure leaked the DC of VREF
+   The whole-chain bench took the 13.56 MHz tone from the products of VREF
+   with a sine and a cosine over 7374 ns, which is 99.99 ripple periods. Up
+   to 0.12 mV of VREF's 1.5 V leaked into the products, against a tone of
+   about 0.25 mV. Moving the window by 30 us to save run time moved the
+   rejection at ff, 1.9 V, 0 C, 1.5 mA from 45.7 to 42.1 dB, with the same
+   waveform. The bench now takes out the mean of each window before the
+   products. At that point and at ss, 1.9 V, 0 C, 1.5 mA it reads 45.55
+   and 46.34 dB over the old window (45.73 and 46.34 before), and 45.62 and
+   46.41 dB over a window ending at 80 us with steps of up to 5 ns, which
+   halves its run time (signoff sim, extracted core).
+
+False peak after the enable pulse
+   The start-up bench printed a VREF peak of 1.817 V at ff, 2.5 V, 0 C
+   after the 5 us EN-low pulse on the 1 ms ramp, over the 1.8 V of the
+   devices on VREF. That ramp allows steps of 1 us, and the pulse's 1 ns
+   edges come from a behavioural source, which sets no breakpoint, so the
+   restart was crossed in a few steps. With steps of at most 50 ns
+   throughout, the same point peaked at 1.600 V and took 5 min 51 s instead
+   of 34 s. A pulse source on a resistor now forces steps of 25 ns from
+   just before the pulse to 30 us after it. The point then peaked at
+   1.584 V in 39 s, so the 1 us steps still read the peak during the slow
+   ramp about 16 mV low there. The highest peak of the bench is set by the
+   1 us ramps, which run at 50 ns steps throughout.
+
 Spurious crossing at gigahertz
    The FVF return ratio rose back to 0 dB near 5 GHz through the 1 nH rail
    and the gate capacitances, and the worst crossing read -378 degrees. The

@@ -1,0 +1,285 @@
+zarin-vref datasheet
+====================
+
+zarin-vref is a reference supply for the 10-bit SAR ADC of an inductively
+powered implant, built on SKY130. It takes the rectified rail VRECT (1.9 to
+2.5 V, with 100 mV peak-to-peak of 13.56 MHz ripple) and delivers VREF at
+1.5 V with 0 to 1.5 mA of ADC load, at least 40 dB clean of the ripple,
+with 2.5 nF of on-chip decoupling and no external pin. A bandgap supplied
+from VREF sets the value through a passive RC filter, and a reference LDO
+(RLDO) with a folded flipped-voltage-follower (FVF) output stage holds it
+against the rail. A keyed serial test port on the 1.8 V digital supply
+connects the bandgap or VREF to a test pad through break-before-make
+switches.
+
+.. image:: vref_rldo_core.png
+   :width: 320
+
+The picture is the drawn RLDO core (OTA, compensation capacitor and FVF
+stage), from ``make plot`` on the GDS that ``make layout`` builds.
+
+Block diagram
+-------------
+
+::
+
+   VRECT ──┬───────────────┬─────────────────────┬───────────────┐
+           │               │                     │               │
+     ┌─────┴─────┐   ┌─────┴──────┐        ┌─────┴──────┐  ┌─────┴──────┐
+  EN─┤vref_lshift├ENR┤ vref_bias  ├─IB_*──►│ vref_rldo  │  │vref_testmux├── TPAD
+     │ POR, PORB │   │ peaking +  │        │ OTA, folded├──┼── VREF ────┤
+     └─────┬─────┘   │ start-up   │        │ FVF, floor │  │            │
+           │PORB     └────────────┘        └──▲────┬────┘  └──▲─────▲───┘
+           │                                  │VFILT│VREF      │VBG  │SELR_*
+           │       ┌────────────┐ VBG ┌───────┴┐    │   ┌──────┴┐  ┌─┴──────────┐
+           │ VREF─►│vref_bandgap├────►│ vref_  │    └──►│ vref_ │  │vref_lshift │ x2
+           │       │ 1:8 pnp +  │     │ filter │        │ decap │  └─▲──────────┘
+           │       │ Miller amp │     └────────┘        └───────┘    │SEL_VBG, SEL_VREF
+           │       └────────────┘                           ┌───────┴──────┐
+           └───────────────────────────── SCK, SDI, EN ────►│ vref_testctl │ (VDIG)
+                                                            └──────────────┘
+
+=============== ========== ==================================================
+Block           Supply     Function
+=============== ========== ==================================================
+vref_lshift     VDIG, VRECT level shifters, power-on reset, PORB to the controller
+vref_bias       VRECT      peaking current source with start-up leg, bias lines
+vref_bandgap    VREF       1:8 pnp_05v5 core, two-stage Miller amplifier
+vref_filter     none       res_xhigh_po and cap_mim_m3_1 low-pass, VBG to VFILT
+vref_rldo       VRECT      OTA, VSET floor, folded FVF, divider, disable path
+vref_decap      VREF       2.5 nF, five MOS units under five MIM units
+vref_testmux    VRECT      two T-switches to TPAD, 240 kohm in the VBG path
+vref_testctl    VDIG       keyed serial controller, sky130_fd_sc_hd cells
+=============== ========== ==================================================
+
+VREF is 1.2121 times VFILT, set by a divider of 7 over 33 equal units, and
+VFILT is the bandgap's output after the filter (about 315 kohm and 7.3 pF,
+2.3 us). The bandgap's zero-TC output is 1.237 V at tt and 27 C.
+
+Pins
+----
+
+====== ========= ============ ==============================================
+Pin    Type      Domain       Function
+====== ========= ============ ==============================================
+VRECT  supply    1.9 to 2.5 V rectified rail, shared with the digital regulator
+VSS    ground                 substrate and return
+VDIG   supply    1.6 to 1.95 V test controller, low side of the level shifters
+EN     input     VDIG         high enables the IP, low powers it down and clears the test mode
+SCK    input     VDIG         serial test clock, rising edge active
+SDI    input     VDIG         serial test data, most significant bit first
+TPAD   analog    VRECT        test pad, open in normal operation
+VREF   output    1.5 V        SAR reference, 0 to 1.5 mA
+====== ========= ============ ==============================================
+
+Operating conditions
+--------------------
+
+========================================= ======================= =========
+Condition                                 Range                   Unit
+========================================= ======================= =========
+VRECT, DC                                 1.9 to 2.5              V
+VRECT ripple at 13.56 MHz                 100                     mV pk-pk
+rail impedance shared with the neighbour  1 ohm in series with 1 nH
+neighbour's load                          0.4 to 20, 1 ns edges   mA
+VDIG                                      1.6 to 1.95             V
+ADC load on VREF                          0 to 1.5                mA
+temperature                               0 to 85                 C
+TPAD load in test                         1 Gohm and 50 pF
+========================================= ======================= =========
+
+The bandgap, the filter, the decoupling's gate units and the ADC's
+reference input are 1.8 V devices supplied from VREF, so VREF must stay
+below 1.8 V in every mode. The highest VREF seen in any start-up case of the
+sign-off run below was @@VMAX@@ (``vmax_1v8_v`` of the ``ramps`` bench).
+Every device that can see more than 1.8 V in any state, EN low included,
+is a g5v0d10v5 device. VDIG must not exceed 1.95 V.
+
+Electrical characteristics
+--------------------------
+
+The figures come from ``make test`` on a clean clone of commit @@COMMIT@@
+(@@DATE@@, 8 cores, empty HOME), which runs ``signoff run`` on both
+configurations. The RLDO core is its Magic extraction with wiring
+capacitance (``extracted``), every other analog cell is its schematic with
+estimated wire loads (``schematic``), and the model rows come from the
+real-number model whose parameters that run fitted at each corner
+(``model``). Every row covers tt at 2.2 V and 27 C, ss with high
+resistance and capacitance and ff with low resistance and capacitance,
+with the rail at 1.9 and 2.5 V, 0 and 85 C and both ADC loads, unless its
+condition says otherwise.
+
+@@TABLE@@
+
+The controller's own rows, from the same run:
+
+@@LOGICTABLE@@
+
+Figures with no row, from the same run:
+
+@@EXTRATABLE@@
+
+Noise
+-----
+
+ngspice has no noise in transient and no periodic noise analysis, so the
+noise of VREF is an estimate from ``.noise`` at the operating point, with
+the neighbour at 20 mA (``signoff sim benches/curves.toml noise`` at tt,
+2.2 V, 27 C, schematic cells and extracted RLDO core, from ``make curves``):
+
+@@NOISE@@
+
+ngspice simulates the filter's res_xhigh_po without its thermal noise, so
+the filter's share is stated from kT/C. With 7.3 pF at 300 K that is
+24 uV rms at VFILT, for any bandwidth that passes the filter's corner,
+and 29 uV rms at VREF after the divider's gain of 1.212. It adds in
+quadrature to the figures above. At the ADC's LSB of 1.465 mV, the total
+stays under a fifth of an LSB rms.
+
+Test mode
+---------
+
+The controller shifts SDI into a 16-bit register on every rising SCK
+edge. A frame is the key 0xA5, a mode nibble and the nibble's complement,
+most significant bit first.
+
+====== ==== ===================== =========================================
+Mode   Code Frame                 TPAD
+====== ==== ===================== =========================================
+IDLE   0    A5 0F                 open, both switch midpoints held at VSS
+VBG    1    A5 1E                 bandgap output through 240 kohm
+VREF   2    A5 2D                 VREF through the transmission gates
+====== ==== ===================== =========================================
+
+The edge after a frame's last bit takes the frame. A valid frame whose mode
+differs from the present one drops both selects at once and raises the new
+select two SCK periods later, so the tester sends at least three SCK edges
+after the last bit of a frame. A frame with a wrong key or complement, and
+every frame of codes 3 to 15, leaves the mode and the selects unchanged.
+EN low or the power-on reset clears the mode and both selects at once, and
+the power-on reset holds the controller clear until both VRECT and VDIG
+are up.
+
+The frame register slides one bit an edge, so any 16 consecutive bits that
+form a valid frame are taken. Valid frames sent back to back never form a
+false frame between them. Two cases can: an invalid frame of code 11
+followed by one of code 10 or 11 holds a valid VREF frame across their
+boundary, and a VBG frame cut after its 15th bit is completed by SDI
+resting low. Both are checked by the logic bench as documented behaviour.
+
+=============================================== ======= ======= ==========
+Timing                                          Min     Max     Unit
+=============================================== ======= ======= ==========
+SCK period                                      50              ns
+SDI change after a rising SCK edge              5       20      ns
+EN release after a rising SCK edge              5       20      ns
+SCK edges after a frame's last bit              3
+select rise after the frame's taking edge       2               SCK periods
+=============================================== ======= ======= ==========
+
+The limits are the flow's constraints at VDIG from 1.6 to 1.95 V. The
+routed controller met them at the kit's slow and fast Liberty corners with
+a 5 % derate and @@SLACK@@ ns of worst slack (flow bench of the run above).
+
+Application notes
+-----------------
+
+Decoupling
+   VREF has no pin for an external capacitor. Its 2.5 nF (five MOS gate
+   units under five MIM units, about 0.25 mm2) is part of the IP and sets
+   the rejection above about 1 MHz, where the FVF loop runs out. It must be
+   placed next to the RLDO with a short, wide VREF strap. The SAR's own
+   reference capacitors add to it and should not be separated from it by
+   more than a few ohm of wiring.
+
+Rail connection
+   The figures assume the digital regulator shares the rail through 1 ohm
+   and 1 nH. More shared impedance raises the disturbance of the
+   neighbour's step in proportion (0.9 mV peak-to-peak at most at these
+   values), and the ripple figures hold for 100 mV peak-to-peak at the IP's
+   VRECT pin. VSS must return to the rectifier's ground without the
+   neighbour's current.
+
+ADC load
+   The rows hold with the ADC's 1.5 mA either drawn steadily or not at
+   all. Switching the whole 1.5 mA onto VREF at once dips it by
+   @@ADCDIP@@ and switching it off overshoots by @@ADCOVER@@, with
+   @@ADCREC@@ to come back within half an LSB (``make extra``, extracted
+   RLDO core). The SAR should therefore keep its reference load drawn, or
+   enable it at least 30 us before the first conversion. Charge drawn by
+   the DAC at the bit decisions is covered by the reference-error row.
+
+Start-up
+   After VRECT passes about 1.8 V and EN is high, VREF is within 1 % of its
+   final value within 30 us of the end of a 10 us rail ramp. VDIG may
+   arrive before or after VRECT. Conversions should start no earlier
+   than 40 us after the rail is up.
+
+Test pad
+   In normal operation TPAD is open and both switch midpoints are held at
+   VSS, so a 1 V step on the pad moves VREF by less than 0.02 mV (stretch
+   row ``pad_step``). The pad should be bonded only to the tester's probe.
+
+Production test
+---------------
+
+Each step runs at 27 C with VRECT at 2.2 V from a source whose impedance is
+below 1 ohm, VDIG at 1.8 V and TPAD loaded by the instrument (1 Gohm and
+50 pF). SCK runs at 10 MHz or less with SDI changing on falling edges. The
+limits carry a guard band for a voltmeter of 0.5 mV accuracy and an ammeter
+of 1 uA. A step that fails stops the test.
+
+==== ================================= ========================== ====== ==================== ==========================
+Step Conditions                        Measure                    Wait   Limit                Design figure
+==== ================================= ========================== ====== ==================== ==========================
+1    EN low, SCK and SDI low           VRECT plus VDIG current    100 us @@OFFLIMIT@@         @@OFFDESIGN@@
+2    EN high                           VRECT plus VDIG current    200 us 60 to 118 uA         @@IQDESIGN@@
+3    frame A5 2D and 3 more SCK edges  TPAD (VREF)                150 us 1.4555 to 1.5445 V   @@VREFDESIGN@@
+4    frame A5 1E and 3 more SCK edges  TPAD (VBG)                 150 us @@VBGLIMIT@@         @@VBGDESIGN@@
+5    from steps 3 and 4                VREF over VBG              none   @@RATIOLIMIT@@       @@RATIODESIGN@@
+6    frame A5 3C and 3 more SCK edges  TPAD                       150 us step 4 within 1 mV   mode unchanged
+7    frame A5 0F and 3 more SCK edges  TPAD                       150 us below 10 mV          pad open, 1 Gohm to VSS
+8    EN low for 10 us, then high       TPAD, after frame A5 1E    150 us step 4 within 1 mV   mode cleared and re-entered
+==== ================================= ========================== ====== ==================== ==========================
+
+The waits come from the benches. The pad follows VBG through 240 kohm into
+50 pF, a time constant of 12 us, and the ``testpad`` bench reads it 150 us
+after the select rises, when it is within @@PADERR@@ of the internal node.
+VREF mode has no series resistor, and the dip from the pad's 50 pF on
+2.5 nF is gone in the same wait. Step 6 sends an invalid frame (code 3),
+which must leave VBG on the pad, and step 7 returns to IDLE, where the pad
+must fall to VSS through the instrument.
+
+Production test covers the untrimmed value of VREF and of the bandgap at
+one temperature, the quiescent and off currents, the test path and the
+controller's modes, invalid frame and clear. It does not cover the rows
+that only the design covers: rejection at 13.56 MHz and 10 kHz, the load
+step, drift over temperature, settling and start-up at the rail's
+extremes, loop stability, the model's reference error and the test pad's
+accuracy itself, which are shown at every corner by the sign-off run.
+
+Curves
+------
+
+The curves are drawn by ``doc/curves.py`` from ``make curves`` (@@CURVEDATE@@,
+commit @@CURVECOMMIT@@), schematic cells with the extracted RLDO core.
+
+.. image:: curve_rejection.png
+
+Rail-to-VREF rejection against frequency at tt (2.2 V, 27 C), ss (1.9 V,
+0 C, high resistance and capacitance) and ff (2.5 V, 85 C, low
+resistance and capacitance), ADC load 1.5 mA, neighbour at 20 mA.
+
+.. image:: curve_loadstep.png
+
+VREF during the neighbour's 0.4 to 20 to 0.4 mA step at ss, 1.9 V, 0 C,
+1.5 mA.
+
+.. image:: curve_startup.png
+
+Start-up from a 10 us rail ramp at ss, 1.9 V, 0 C, 1.5 mA, with the
+ripple on the rail.
+
+.. image:: curve_temperature.png
+
+VREF against temperature at the three corners, 1.5 mA.

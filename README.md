@@ -7,25 +7,31 @@ inductively powered neural implant, where the rectified rail (VRECT, 1.9 to
 1 nH with a digital regulator that steps from 0.4 to 20 mA. A bandgap runs
 from VREF itself, a passive RC filter cleans its output, and a reference LDO
 (RLDO) whose output stage is a folded flipped voltage follower (FVF) in
-g5v0d10v5 devices keeps VREF at least 40 dB clean of the ripple with about
-2 nF of on-chip decoupling and no external pin. A break-before-make test mux
-gives a production tester the bandgap or VREF on a test pad.
+g5v0d10v5 devices keeps VREF at least 40 dB clean of the ripple with 2.5 nF
+of on-chip decoupling and no external pin. A keyed serial controller on the
+1.8 V digital supply drives a break-before-make test mux, which gives a
+production tester the bandgap or VREF on a test pad.
 
 ```
- VRECT ──┬──────────────┬──────────────────────┬──────────────┐
-         │              │                      │              │
-   ┌─────┴─────┐  ┌─────┴──────┐         ┌─────┴──────┐  ┌────┴───────┐
-EN─┤vref_lshift├ENR┤ vref_bias  ├─IB_*──► │ vref_rldo  │  │vref_testmux├── TPAD
-   │ + VDIG POR│  │ peaking +  │         │ OTA, folded├──┼── VREF ────┤
-   └───────────┘  │ start-up   │         │ FVF, floor │  │            │
-                  └────────────┘         └──▲────┬────┘  └──▲─────▲───┘
-                                            │VFILT│VREF      │VBG  │SELR_*
-                  ┌────────────┐ VBG ┌──────┴┐    │   ┌─────┴─┐  ┌┴───────────┐
-        VREF ────►│vref_bandgap├────►│vref_  │    └──►│vref_  │  │vref_lshift │×2
-                  │ 1:8 pnp +  │     │filter │        │decap  │  └─▲──────────┘
-                  │ Miller amp │     └───────┘        └───────┘    │SEL_VBG, SEL_VREF
-                  └────────────┘                                   │ (VDIG logic)
+ VRECT ──┬───────────────┬─────────────────────┬───────────────┐
+         │               │                     │               │
+   ┌─────┴─────┐   ┌─────┴──────┐        ┌─────┴──────┐  ┌─────┴──────┐
+EN─┤vref_lshift├ENR┤ vref_bias  ├─IB_*──►│ vref_rldo  │  │vref_testmux├── TPAD
+   │ POR, PORB │   │ peaking +  │        │ OTA, folded├──┼── VREF ────┤
+   └─────┬─────┘   │ start-up   │        │ FVF, floor │  │            │
+         │PORB     └────────────┘        └──▲────┬────┘  └──▲─────▲───┘
+         │                                  │VFILT│VREF      │VBG  │SELR_*
+         │       ┌────────────┐ VBG ┌───────┴┐    │   ┌──────┴┐  ┌─┴──────────┐
+         │ VREF─►│vref_bandgap├────►│ vref_  │    └──►│ vref_ │  │vref_lshift │ x2
+         │       │ 1:8 pnp +  │     │ filter │        │ decap │  └─▲──────────┘
+         │       │ Miller amp │     └────────┘        └───────┘    │SEL_VBG, SEL_VREF
+         │       └────────────┘                           ┌───────┴──────┐
+         └───────────────────────────── SCK, SDI, EN ────►│ vref_testctl │ (VDIG)
+                                                          └──────────────┘
 ```
+
+The datasheet, with the pins, the test mode and the production test
+procedure, is `doc/datasheet.rst`.
 
 ## Results
 
@@ -124,7 +130,7 @@ with KLayout's Python module (`PYTHON_EXE`).
 | `tools/flow_figures.py` | worst slack and violation count of the flow bench from its timing and routing results |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | project tests, test cases and planted faults |
-| `doc/` | design review, design failures |
+| `doc/` | datasheet and its curves (`doc/curves.py`, `make curves`), design review, design failures |
 
 ## RLDO core layout
 
@@ -184,7 +190,11 @@ the started chain and print nan when VREF is out of range. Where ngspice
 reaches that point only through its transient fallback (at ss), the bench
 runs on for 10 us and refuses the point if VREF still moves by a tenth of
 its row's budget (`op_drift_mv`). The chain's own start-up from a dead rail
-is judged by the `ramps` and `system` benches.
+is judged by the `ramps` and `system` benches. The `testpad` and `iq`
+benches, which carry the controller's gates, start from a 10 us rail ramp
+instead, because the operating point of the whole top failed in gmin and
+source stepping at one point and ngspice's transient fallback never
+finished there.
 
 ## Rejection by band
 
@@ -406,43 +416,37 @@ typical the RLDO core in that run, as in the block runs, is its extraction.
 
 ### Results
 
-`signoff sim` of the `model` bench at each corner (2026-12-22), each run
-on one core, two at a time. The RLDO core is its extraction and the other
-cells are schematics.
+The `model` bench of the full sign-off run described under Results above,
+one corner a run. The RLDO core is its extraction and the other cells are
+schematics.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| `psr_error_db` | 0.060 | 0.034 | 0.054 | at most 3, at tt |
-| `ref_error_lsb` | 0.379 | 0.511 | 0.358 | at most 0.5 |
-| `model_rej_13m56_db` | 45.04 | 44.32 | 45.22 | |
-| `chain_rej_13m56_db` | 45.10 | 44.35 | 45.27 | |
-| `ref_error_mv` | 0.555 | 0.749 | 0.525 | |
+| `psr_error_db` | 0.056 | 0.031 | 0.050 | at most 3, at tt |
+| `ref_error_lsb` | 0.332 | 0.455 | 0.307 | at most 0.5 |
+| `model_rej_13m56_db` | 47.03 | 46.29 | 47.22 | |
+| `chain_rej_13m56_db` | 47.08 | 46.32 | 47.27 | |
+| `ref_error_mv` | 0.486 | 0.667 | 0.450 | |
 | `fit_rail_db`, `fit_zout_db`, `fit_reference_db` | 0.03, 0.06, 0.10 | 0.14, 0.07, 0.39 | 0.03, 0.08, 0.11 | |
 | `fit_bandgap_db`, `fit_vbg_uv` | 0.21, 18 | 0.17, 34 | 0.31, 30 | |
 | `fit_pin_db` | 2.10 | 2.41 | 1.85 | |
-| `fit_step_pct` | 0.82 | 0.82 | 2.09 | |
+| `fit_step_pct` | 0.81 | 0.86 | 2.13 | |
 | RLDO poles | 8 | 6 | 8 | |
-| run time | 2 min 5 s | 2 min 12 s | 2 min 2 s | |
+| run time | 3 min 6 s | 2 min 58 s | 3 min 26 s | |
 
-The reference error misses its limit at ss (1.9 V, 0 C) by 2 %. Over the
-first 4 ms of the same record at ss, the worst deviation is 0.745 mV with
-everything on, 0.467 mV without the ripple, 0.312 mV with the neighbour held
-at 20 mA and 0.727 mV without the SAR's charge. The worst decisions fall where
-a dip from an edge meets a ripple peak, and the 13.56 MHz rejection at ss
-(44.3 dB) leaves 0.30 mV of ripple, more than the 0.25 mV that the budget
-gives it.
+The reference error is met at every corner with the 2.5 nF of decoupling.
+With the earlier 2 nF it was 0.511 LSB at ss, 1.9 V, 0 C (0.379 at tt,
+0.358 at ff). The worst decisions fall where a dip from the neighbour's
+edge meets a ripple peak, and 44.3 dB of rejection at 13.56 MHz then left
+0.30 mV of ripple against the 0.25 mV of the budget.
 
-The model was also checked once against the `loadstep` bench at ss, 1.9 V,
-0 C and 1.5 mA, which it was not fitted to: a 0.4 to 20 to 0.4 mA pulse with
-no ripple gave 0.851 mV peak-to-peak on the model against 0.838 mV on the
-transistors, with dips of 0.430 and 0.428 mV.
-
-The planted fault `tests/faults/decap_units_left_out.patch` leaves two of
-the four gate-capacitor units out of `vref_decap`, which keeps 1.21 nF of
-decoupling. The model's parameters follow it, and `ref_error_lsb` rises to
-0.573 at tt and 0.557 at ff, both over the limit, while the 13.56 MHz
-rejection of the chain falls to 40.49 dB at tt. At ss the figure misses
-without the fault as well.
+The planted fault `tests/faults/decap_units_left_out.patch` leaves three of
+the five gate-capacitor units out of `vref_decap`, which keeps about 1.3 nF
+of decoupling. The model's parameters follow it, and in a `signoff sim` of
+the patched copy `ref_error_lsb` rose to 0.537 at tt and 0.522 at ff, both
+over the limit. The sign-off run's fault check reran the model at every
+corner on the patched copy and the row failed at all three, from 0.522 to
+0.642 LSB (worst at ss).
 
 ### Limits of the model
 
