@@ -19,10 +19,9 @@ vsck sck_in 0 0
 vsdi sdi_in 0 0
 xh src vrect vdig vdig en_in sck_in sdi_in tpad vref zarin_harness_logic
 
-* steps of at most 25 ns from just before the EN pulse until 30 us after it,
-* because the 1 ms ramp's 1 us steps crossed the restart and gave a false
-* 1.82 V peak
-vfine fine 0 pulse(0 1 {ten - 1u} 25n 25n 0 50n {floor((tpulse + 31u) / 50n)})
+* steps of at most 1 ns from just before the EN pulse until 30 us after it,
+* because longer steps across the restart gave false peaks of up to 1.82 V
+vfine fine 0 pulse(0 1 {ten - 1u} 1n 1n 0 2n {tpulse > 0 ? floor((tpulse + 31u) / 2n) : 1})
 rfine fine 0 1k
 
 .tran 10n {tend} 0 {tmax}

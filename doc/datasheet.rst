@@ -39,18 +39,18 @@ Block diagram
            └───────────────────────────── SCK, SDI, EN ────►│ vref_testctl │ (VDIG)
                                                             └──────────────┘
 
-=============== ========== ==================================================
-Block           Supply     Function
-=============== ========== ==================================================
-vref_lshift     VDIG, VRECT level shifters, power-on reset, PORB to the controller
-vref_bias       VRECT      peaking current source with start-up leg, bias lines
-vref_bandgap    VREF       1:8 pnp_05v5 core, two-stage Miller amplifier
-vref_filter     none       res_xhigh_po and cap_mim_m3_1 low-pass, VBG to VFILT
-vref_rldo       VRECT      OTA, VSET floor, folded FVF, divider, disable path
-vref_decap      VREF       2.5 nF, five MOS units under five MIM units
-vref_testmux    VRECT      two T-switches to TPAD, 240 kohm in the VBG path
-vref_testctl    VDIG       keyed serial controller, sky130_fd_sc_hd cells
-=============== ========== ==================================================
+============ =========== ======================================================
+Block        Supply      Function
+============ =========== ======================================================
+vref_lshift  VDIG, VRECT level shifters, power-on reset, PORB to the controller
+vref_bias    VRECT       peaking current source with start-up leg, bias lines
+vref_bandgap VREF        1:8 pnp_05v5 core, two-stage Miller amplifier
+vref_filter  none        res_xhigh_po and cap_mim_m3_1 low-pass, VBG to VFILT
+vref_rldo    VRECT       OTA, VSET floor, folded FVF, divider, disable path
+vref_decap   VREF        2.5 nF, five MOS units under five MIM units
+vref_testmux VRECT       two T-switches to TPAD, 240 kohm in the VBG path
+vref_testctl VDIG        keyed serial controller, sky130_fd_sc_hd cells
+============ =========== ======================================================
 
 VREF is 1.2121 times VFILT, set by a divider of 7 over 33 equal units, and
 VFILT is the bandgap's output after the filter (about 315 kohm and 7.3 pF,
@@ -59,65 +59,215 @@ VFILT is the bandgap's output after the filter (about 315 kohm and 7.3 pF,
 Pins
 ----
 
-====== ========= ============ ==============================================
-Pin    Type      Domain       Function
-====== ========= ============ ==============================================
-VRECT  supply    1.9 to 2.5 V rectified rail, shared with the digital regulator
-VSS    ground                 substrate and return
-VDIG   supply    1.6 to 1.95 V test controller, low side of the level shifters
-EN     input     VDIG         high enables the IP, low powers it down and clears the test mode
-SCK    input     VDIG         serial test clock, rising edge active
-SDI    input     VDIG         serial test data, most significant bit first
-TPAD   analog    VRECT        test pad, open in normal operation
-VREF   output    1.5 V        SAR reference, 0 to 1.5 mA
-====== ========= ============ ==============================================
+===== ====== ============= ================================================================
+Pin   Type   Domain        Function
+===== ====== ============= ================================================================
+VRECT supply 1.9 to 2.5 V  rectified rail, shared with the digital regulator
+VSS   ground               substrate and return
+VDIG  supply 1.6 to 1.95 V test controller, low side of the level shifters
+EN    input  VDIG          high enables the IP, low powers it down and clears the test mode
+SCK   input  VDIG          serial test clock, rising edge active
+SDI   input  VDIG          serial test data, most significant bit first
+TPAD  analog VRECT         test pad, open in normal operation
+VREF  output 1.5 V         SAR reference, 0 to 1.5 mA
+===== ====== ============= ================================================================
 
 Operating conditions
 --------------------
 
-========================================= ======================= =========
-Condition                                 Range                   Unit
-========================================= ======================= =========
-VRECT, DC                                 1.9 to 2.5              V
-VRECT ripple at 13.56 MHz                 100                     mV pk-pk
+========================================= ========================== ========
+Condition                                 Range                      Unit
+========================================= ========================== ========
+VRECT, DC                                 1.9 to 2.5                 V
+VRECT ripple at 13.56 MHz                 100                        mV pk-pk
 rail impedance shared with the neighbour  1 ohm in series with 1 nH
-neighbour's load                          0.4 to 20, 1 ns edges   mA
-VDIG                                      1.6 to 1.95             V
-ADC load on VREF                          0 to 1.5                mA
-temperature                               0 to 85                 C
+neighbour's load                          0.4 to 20, 1 ns edges      mA
+VDIG                                      1.6 to 1.95                V
+ADC load on VREF                          0 to 1.5                   mA
+temperature                               0 to 85                    C
 TPAD load in test                         1 Gohm and 50 pF
-========================================= ======================= =========
+========================================= ========================== ========
 
 The bandgap, the filter, the decoupling's gate units and the ADC's
 reference input are 1.8 V devices supplied from VREF, so VREF must stay
-below 1.8 V in every mode. The highest VREF seen in any start-up case of the
-sign-off run below was @@VMAX@@ (``vmax_1v8_v`` of the ``ramps`` bench).
+below 1.8 V in every mode. The highest VREF in any start-up case is 1.69 V
+(ss, 2.5 V, 85 C, 1 us rail ramp), from ``vmax_1v8_v`` of the ``ramps``
+bench in the sign-off run below and again at 5 ns steps in ``signoff sim``.
+That run printed 1.738 V after the EN pulse on the 1 ms ramp, where its
+steps were too long. The bench now forces 1 ns steps there, and the same
+point peaks at 1.600 V.
 Every device that can see more than 1.8 V in any state, EN low included,
 is a g5v0d10v5 device. VDIG must not exceed 1.95 V.
 
 Electrical characteristics
 --------------------------
 
-The figures come from ``make test`` on a clean clone of commit @@COMMIT@@
-(@@DATE@@, 8 cores, empty HOME), which runs ``signoff run`` on both
-configurations. The RLDO core is its Magic extraction with wiring
-capacitance (``extracted``), every other analog cell is its schematic with
-estimated wire loads (``schematic``), and the model rows come from the
-real-number model whose parameters that run fitted at each corner
-(``model``). Every row covers tt at 2.2 V and 27 C, ss with high
-resistance and capacitance and ff with low resistance and capacitance,
-with the rail at 1.9 and 2.5 V, 0 and 85 C and both ADC loads, unless its
-condition says otherwise.
+The figures come from ``make test`` on a clean clone of commit 2ebcebe
+(2026-12-22, 8 cores, empty HOME), which runs ``signoff run`` on both
+configurations. Each transistor row runs the tt models, the ss models with
+high resistance and capacitance and the ff models with low resistance and
+capacitance, each at the rail's 1.9 and 2.5 V, at 0 and 85 C and with
+both ADC loads, unless its limit names one corner. The model rows run at
+each corner's own rail and temperature (tt 2.2 V and 27 C, ss 1.9 V and
+0 C, ff 2.5 V and 85 C). The worst figure is given with the point where it
+fell.
 
-@@TABLE@@
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 26 14
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - rail-to-VREF rejection at 13.56 MHz (``psr``, AC)
+     - at least 40 dB
+     - 45.53 dB
+     - ff, 1.9 V, 0 C, 1.5 mA
+     - transistors
+   * - rejection at 13.56 MHz of the RLDO alone (``rldo_psr``)
+     - at least 40 dB
+     - 45.56 dB
+     - ff, 1.9 V, 0 C, 1.5 mA
+     - transistors
+   * - whole circuit with ripple and ADC load, 13.56 MHz rejection, tt
+     - at least 40 dB
+     - 46.03 dB
+     - tt, 1.9 V, 0 C, 1.5 mA
+     - transistors
+   * - the same at every corner
+     - at least 40 dB
+     - 45.62 dB
+     - ff, 1.9 V, 0 C, 1.5 mA
+     - transistors
+   * - VREF disturbance from the neighbour's 0.4 to 20 mA step
+     - at most 0.9 mV pk-pk
+     - 0.800 mV
+     - ss, 1.9 V, 0 C, 1.5 mA
+     - transistors
+   * - untrimmed VREF, mean plus or minus 3 sigma of 30 seeded samples
+     - 1.455 to 1.545 V
+     - 1.4751 to 1.5306 V
+     - ff, 2.5 V, 85 C (high end)
+     - transistors
+   * - VREF drift, 0 to 85 C, box method
+     - at most 60 ppm/C
+     - 31.3 ppm/C
+     - ff, 2.5 V, no load
+     - transistors
+   * - VREF error from its final value 30 us after a 10 us rail ramp
+     - at most 1 %
+     - 0.364 %
+     - ss, 1.9 V, 0 C, 1.5 mA
+     - transistors
+   * - VREF after 1 us and 1 ms rail ramps, EN-low pulse, late VDIG
+     - 1.455 to 1.545 V
+     - 1.4973 to 1.5030 V
+     - ss, 1.9 V, 0 C, 1 ms ramp (low end)
+     - transistors
+   * - quiescent current, rail and VDIG, test mode off, ADC load excluded
+     - at most 120 uA, tt
+     - 109.9 uA
+     - tt, 2.5 V, 85 C
+     - transistors
+   * - bandgap voltage at TPAD against the internal node, 1 Gohm and 50 pF
+     - at most 1 mV
+     - 0.402 mV
+     - ss, 1.9 V, 85 C, pad from 0 V
+     - transistors
+   * - phase margin, bandgap amplifier, test mode idle and VBG
+     - at least 45 deg
+     - 88.9 deg
+     - tt, 1.9 V, 85 C, 1.5 mA, idle
+     - transistors
+   * - phase margin, RLDO outer loop
+     - at least 45 deg
+     - 71.5 deg
+     - ff, 1.9 V, 85 C, no load
+     - transistors
+   * - phase margin, FVF local loop
+     - at least 45 deg
+     - 53.2 deg
+     - ff, 2.5 V, 0 C, no load
+     - transistors
+   * - model against transistors, 13.56 MHz rejection
+     - at most 3 dB, tt
+     - 0.056 dB
+     - tt, 2.2 V, 27 C, 1.5 mA
+     - model, transistors
+   * - worst VREF error at the bit decisions of a 10 ms record
+     - at most 0.5 LSB
+     - 0.455 LSB
+     - ss, 1.9 V, 0 C
+     - model
+   * - rejection at 10 kHz (stretch)
+     - at least 60 dB
+     - 47.5 dB, missed
+     - ss, 1.9 V, 0 C, 1.5 mA
+     - transistors
+   * - VREF disturbance from a 1 V step on the idle TPAD (stretch)
+     - at most 0.5 mV
+     - 0.005 mV
+     - ss, 1.9 V, 0 C
+     - transistors
+
+"Transistors" means the schematic cells with estimated wire loads and the
+RLDO core as its Magic extraction with wiring capacitance, which is how
+every transistor bench of the run simulates the circuit. signoff words each
+of these rows "met on the schematic", because the cells other than the core
+are not drawn. The reference-error row runs the real-number model on the
+parameters fitted at each corner. The 10 kHz stretch row is missed at
+every corner and gates nothing.
 
 The controller's own rows, from the same run:
 
-@@LOGICTABLE@@
+==================================================== ======= ======= =====================
+Row                                                  Limit   Result  Source
+==================================================== ======= ======= =====================
+failures of the self-checking bench (``logic``)      0       0       RTL in Icarus
+unknown outputs after reset                          0       0       RTL in Icarus
+worst setup or hold slack, slow and fast, 5 % derate 0 ns    0.224   routed, OpenSTA
+routing, DRC and antenna violations                  0       0       routed, OpenROAD
+==================================================== ======= ======= =====================
 
 Figures with no row, from the same run:
 
-@@EXTRATABLE@@
+.. list-table::
+   :header-rows: 1
+   :widths: 46 24 30
+
+   * - Figure
+     - Range
+     - Bench
+   * - VREF floor delay after the bias core starts, 1.5 mA
+     - 3.4 to 10.1 us
+     - ``system``
+   * - VREF floor before the bandgap takes over, 1.5 mA
+     - 1.25 to 1.32 V
+     - ``system``
+   * - VBG overshoot while the bandgap starts
+     - 1.4 to 32.6 %
+     - ``system``
+   * - 13.56 MHz current of the fold sink's bias line
+     - at most 0.14 uA pk-pk
+     - ``psr``
+   * - MC's VSD over its saturation voltage
+     - at least 0.75 V
+     - ``psr``
+   * - FVF loop crossover and gain at DC
+     - 0.40 to 0.85 MHz, 21 to 23 dB
+     - ``loop``
+   * - bandgap dip when VBG mode connects the pad
+     - at most 48 mV
+     - ``testpad``
+   * - select voltage while the controller starts unreset
+     - at most 0.1 mV
+     - ``ramps``
+
+The floor and the overshoot miss the aims of the design (a floor within
+about 3 us between 1.30 and 1.45 V, at most 1 % of overshoot) and are
+listed as open items. The settling row absorbs both.
 
 Noise
 -----
@@ -127,14 +277,21 @@ noise of VREF is an estimate from ``.noise`` at the operating point, with
 the neighbour at 20 mA (``signoff sim benches/curves.toml noise`` at tt,
 2.2 V, 27 C, schematic cells and extracted RLDO core, from ``make curves``):
 
-@@NOISE@@
+=================== ================ ================
+Band                No ADC load      1.5 mA
+=================== ================ ================
+10 Hz to 50 kHz     207.5 uV rms     207.4 uV rms
+10 Hz to 100 MHz    252.2 uV rms     250.4 uV rms
+=================== ================ ================
+
+The band to 50 kHz covers the SAR's input at 100 kS/s.
 
 ngspice simulates the filter's res_xhigh_po without its thermal noise, so
 the filter's share is stated from kT/C. With 7.3 pF at 300 K that is
 24 uV rms at VFILT, for any bandwidth that passes the filter's corner,
 and 29 uV rms at VREF after the divider's gain of 1.212. It adds in
-quadrature to the figures above. At the ADC's LSB of 1.465 mV, the total
-stays under a fifth of an LSB rms.
+quadrature to the figures above, which gives about 210 uV rms to 50 kHz,
+0.14 of the ADC's LSB of 1.465 mV.
 
 Test mode
 ---------
@@ -167,19 +324,21 @@ followed by one of code 10 or 11 holds a valid VREF frame across their
 boundary, and a VBG frame cut after its 15th bit is completed by SDI
 resting low. Both are checked by the logic bench as documented behaviour.
 
-=============================================== ======= ======= ==========
-Timing                                          Min     Max     Unit
-=============================================== ======= ======= ==========
-SCK period                                      50              ns
-SDI change after a rising SCK edge              5       20      ns
-EN release after a rising SCK edge              5       20      ns
-SCK edges after a frame's last bit              3
-select rise after the frame's taking edge       2               SCK periods
-=============================================== ======= ======= ==========
+============================================ ======= ======= ===========
+Timing                                       Min     Max     Unit
+============================================ ======= ======= ===========
+SCK period                                   50              ns
+SDI setup before a rising SCK edge           30              ns
+SDI hold after a rising SCK edge             5               ns
+EN rise, setup before a rising SCK edge      30              ns
+EN rise, hold after a rising SCK edge        5               ns
+SCK edges after a frame's last bit           3
+select rise after the frame's taking edge    2       2       SCK periods
+============================================ ======= ======= ===========
 
 The limits are the flow's constraints at VDIG from 1.6 to 1.95 V. The
 routed controller met them at the kit's slow and fast Liberty corners with
-a 5 % derate and @@SLACK@@ ns of worst slack (flow bench of the run above).
+a 5 % derate and 0.224 ns of worst slack (flow bench of the run above).
 
 Application notes
 -----------------
@@ -203,17 +362,18 @@ Rail connection
 ADC load
    The rows hold with the ADC's 1.5 mA either drawn steadily or not at
    all. Switching the whole 1.5 mA onto VREF at once dips it by
-   @@ADCDIP@@ and switching it off overshoots by @@ADCOVER@@, with
-   @@ADCREC@@ to come back within half an LSB (``make extra``, extracted
-   RLDO core). The SAR should therefore keep its reference load drawn, or
+   133 to 165 mV and switching it off overshoots by 65 to 76 mV, with
+   up to 26 us to come back within half an LSB (``make extra``, 2026-12-22,
+   commit 2ebcebe). The SAR should therefore keep its reference load drawn, or
    enable it at least 30 us before the first conversion. Charge drawn by
    the DAC at the bit decisions is covered by the reference-error row.
 
 Start-up
-   After VRECT passes about 1.8 V and EN is high, VREF is within 1 % of its
-   final value within 30 us of the end of a 10 us rail ramp. VDIG may
-   arrive before or after VRECT. Conversions should start no earlier
-   than 40 us after the rail is up.
+   With EN high, VREF is within 1 % of its final value 30 us after the end
+   of a 10 us rail ramp at every corner, and at ss, 1.9 V, 0 C with 1.5 mA
+   it stays within half an LSB from 48 us after the ramp began (start-up
+   curve below). VDIG may arrive before or after VRECT. Conversions should
+   start no earlier than 50 us after the rail begins to rise.
 
 Test pad
    In normal operation TPAD is open and both switch midpoints are held at
@@ -229,22 +389,78 @@ below 1 ohm, VDIG at 1.8 V and TPAD loaded by the instrument (1 Gohm and
 limits carry a guard band for a voltmeter of 0.5 mV accuracy and an ammeter
 of 1 uA. A step that fails stops the test.
 
-==== ================================= ========================== ====== ==================== ==========================
-Step Conditions                        Measure                    Wait   Limit                Design figure
-==== ================================= ========================== ====== ==================== ==========================
-1    EN low, SCK and SDI low           VRECT plus VDIG current    100 us @@OFFLIMIT@@         @@OFFDESIGN@@
-2    EN high                           VRECT plus VDIG current    200 us 60 to 118 uA         @@IQDESIGN@@
-3    frame A5 2D and 3 more SCK edges  TPAD (VREF)                150 us 1.4555 to 1.5445 V   @@VREFDESIGN@@
-4    frame A5 1E and 3 more SCK edges  TPAD (VBG)                 150 us @@VBGLIMIT@@         @@VBGDESIGN@@
-5    from steps 3 and 4                VREF over VBG              none   @@RATIOLIMIT@@       @@RATIODESIGN@@
-6    frame A5 3C and 3 more SCK edges  TPAD                       150 us step 4 within 1 mV   mode unchanged
-7    frame A5 0F and 3 more SCK edges  TPAD                       150 us below 10 mV          pad open, 1 Gohm to VSS
-8    EN low for 10 us, then high       TPAD, after frame A5 1E    150 us step 4 within 1 mV   mode cleared and re-entered
-==== ================================= ========================== ====== ==================== ==========================
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 17 8 20 25
+
+   * - Step
+     - Conditions
+     - Measure
+     - Wait
+     - Limit
+     - Design figure
+   * - 1
+     - EN low, SCK and SDI low
+     - VRECT plus VDIG current
+     - 100 us
+     - at most 3 uA
+     - 0.19 to 0.57 uA (ss to ff, at each corner's own rail and temperature)
+   * - 2
+     - EN high
+     - VRECT plus VDIG current
+     - 200 us
+     - 70 to 119 uA
+     - 83.9 to 109.9 uA (tt, 1.9 to 2.5 V, 0 to 85 C)
+   * - 3
+     - frame A5 2D, then 3 SCK edges
+     - TPAD (VREF)
+     - 150 us
+     - 1.4555 to 1.5445 V
+     - 1.4751 to 1.5306 V (mean and 3 sigma, every corner)
+   * - 4
+     - frame A5 1E, then 3 SCK edges
+     - TPAD (VBG)
+     - 150 us
+     - 1.2018 to 1.2732 V
+     - 1.2159 to 1.2622 V (mean and 3 sigma, every corner)
+   * - 5
+     - readings of steps 3 and 4
+     - VREF over VBG
+     - none
+     - 1.2067 to 1.2191
+     - 1.2087 to 1.2171 (mean and 3 sigma, every corner)
+   * - 6
+     - frame A5 3C, then 3 SCK edges
+     - TPAD
+     - 150 us
+     - step 4 within 1 mV
+     - mode unchanged
+   * - 7
+     - frame A5 0F, then 3 SCK edges
+     - TPAD
+     - 150 us
+     - below 10 mV
+     - pad open, 1 Gohm to VSS
+   * - 8
+     - EN low for 10 us, EN high, frame A5 1E, then 3 SCK edges
+     - TPAD
+     - 150 us
+     - step 4 within 1 mV
+     - mode cleared and entered again
+
+The limits of step 3 are the specification's 1.455 to 1.545 V less the
+voltmeter's 0.5 mV. Step 4 takes the same window through the nominal ratio
+of 1.2121 and gives up a further 1 mV for the pad's own error. Step 5
+widens the spread of the accuracy bench by the error of the two readings
+(0.002). The upper limit of step 2 is the specification's 120 uA less the
+ammeter's 1 uA, and the lower one, about 15 % under the least design
+figure, catches a block that did not start. The design figures are from
+the accuracy and iq benches of the run above, and the off current from
+the ``off`` deck of ``make curves`` (2026-12-22, commit 2ebcebe).
 
 The waits come from the benches. The pad follows VBG through 240 kohm into
 50 pF, a time constant of 12 us, and the ``testpad`` bench reads it 150 us
-after the select rises, when it is within @@PADERR@@ of the internal node.
+after the select rises, when it is within 0.40 mV of the internal node.
 VREF mode has no series resistor, and the dip from the pad's 50 pF on
 2.5 nF is gone in the same wait. Step 6 sends an invalid frame (code 3),
 which must leave VBG on the pad, and step 7 returns to IDLE, where the pad
@@ -261,8 +477,8 @@ accuracy itself, which are shown at every corner by the sign-off run.
 Curves
 ------
 
-The curves are drawn by ``doc/curves.py`` from ``make curves`` (@@CURVEDATE@@,
-commit @@CURVECOMMIT@@), schematic cells with the extracted RLDO core.
+The curves are drawn by ``doc/curves.py`` from ``make curves`` (2026-12-22,
+commit 2ebcebe), schematic cells with the extracted RLDO core.
 
 .. image:: curve_rejection.png
 

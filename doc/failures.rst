@@ -341,13 +341,14 @@ False peak after the enable pulse
    after the 5 us EN-low pulse on the 1 ms ramp, over the 1.8 V of the
    devices on VREF. That ramp allows steps of 1 us, and the pulse's 1 ns
    edges come from a behavioural source, which sets no breakpoint, so the
-   restart was crossed in a few steps. With steps of at most 50 ns
-   throughout, the same point peaked at 1.600 V and took 5 min 51 s instead
-   of 34 s. A pulse source on a resistor now forces steps of 25 ns from
-   just before the pulse to 30 us after it. The point then peaked at
-   1.584 V in 39 s, so the 1 us steps still read the peak during the slow
-   ramp about 16 mV low there. The highest peak of the bench is set by the
-   1 us ramps, which run at 50 ns steps throughout.
+   restart was crossed in a few steps. A pulse source on a resistor that
+   forced steps of 25 ns from just before the pulse to 30 us after it
+   fixed that point (1.584 V) but gave 1.738 V at the same corner with VDIG
+   arriving 20 us late, in the next full run. At that point the peak read
+   1.738 V with 25 ns steps, 1.593 V with 5 ns, 1.600 V with 2 ns and
+   1.602 V with steps of at most 50 ns throughout and 25 ns across the
+   pulse, which took 5 min 13 s instead of 43 s. The forced steps are now
+   1 ns apart (2 ns period) across the restart, which costs 48 s there.
 
 Spurious crossing at gigahertz
    The FVF return ratio rose back to 0 dB near 5 GHz through the 1 nH rail

@@ -36,81 +36,86 @@ procedure, is `doc/datasheet.rst`.
 ## Results
 
 The table below is copied from `build/signoff/zarin_vref/spec/table.md` of
-`bash .ci/run` (which runs `signoff run signoff/zarin_vref.toml`) on a clean
-clone of commit 2d12abc on 2026-12-22, on 8 cores, with an empty HOME. It
-ended SIGNOFF OPEN, as did `signoff/vref_rldo.toml` in the same run. The
-RLDO core is simulated as its extraction (`parasitics = "c"`); every other
+`make test` (which runs `signoff run` on both configurations) on a clean
+clone of commit 2ebcebe on 2026-12-22, on 8 cores, with an empty HOME.
+`signoff/zarin_vref.toml` ended SIGNOFF PASS and `signoff/vref_rldo.toml`
+SIGNOFF OPEN, on the one row listed in `signoff/pending` below. The RLDO
+core is simulated as its extraction (`parasitics = "c"`) and every other
 cell is its schematic with estimated wire loads, which is why signoff words
 every status "on the schematic". The corners are tt, ss and ff over 1.9 and
-2.5 V, 0 and 85 C and both ADC loads. The planted fault (R3 of the bandgap
-core drawn 5 % short) was caught by the drift row. The specification part
-took 51 minutes and the fault 4 minutes, while `make crossings` shared the
-machine for the first 27 minutes; an earlier run alone took 58 and 7
-minutes. Most of it is the 360 accuracy samples and the drift sweeps at ss,
-whose operating points come through ngspice's transient fallback, so CI
-does not fit the 30 minutes aimed at, and a 2-core machine would need more
-than its 120.
+2.5 V, 0 and 85 C and both ADC loads. The three planted faults were caught:
+R3 of the bandgap core drawn 5 % short by the drift row, three of the five
+decoupling units left out by the reference-error row, and a one-period
+break-before-make wait by the logic bench. The specification part took
+45 minutes and the faults 6, while `make curves`, `make extra`
+and `make crossings` shared the machine for the first 35 minutes. In the
+run before it (commit 4299711), alone on the machine, they took 51 and
+8 minutes. Most of the time goes to the whole-chain start-up runs with
+ripple, the test-pad and start-up runs that carry the controller's gates,
+and the 360 accuracy samples, so CI does not fit the 30 minutes aimed at.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| rail to VREF rejection at 13.56 MHz, extracted RLDO | at least 40 | 43.539 | dB | ff iload=1.5m temp=0 vdd=1.9 | 43.539 | 58.629 | met on the schematic |
-| VREF disturbance from the 0.4 to 20 mA digital step, extracted RLDO | at most 0.9 | 0.838 | mV | ss iload=1.5m temp=0 vdd=1.9 | 0.277 | 0.838 | met on the schematic |
-| untrimmed VREF at mean plus or minus 3 sigma of fixed-seed mismatch | at least 1.455, at most 1.545 | 1.5266 | V | ff temp=85 vdd=2.5, 3sigma of 30 samples | 1.4757 | 1.5266 | met on the schematic |
-| VREF drift over 0 to 85 C, box method | at most 60 | 31.271 | ppm/C | ff iload=0 vdd=2.5 | 20.491 | 31.271 | met on the schematic |
-| VREF error from its final value 30 us after a 10 us rail ramp | at most 1 | 0.37261 | % | ss iload=1.5m temp=0 vdd=1.9 | 0 | 0.37261 | met on the schematic |
+| rail to VREF rejection at 13.56 MHz, extracted RLDO | at least 40 | 45.526 | dB | ff iload=1.5m temp=0 vdd=1.9 | 45.526 | 60.62 | met on the schematic |
+| VREF disturbance from the 0.4 to 20 mA digital step, extracted RLDO | at most 0.9 | 0.8 | mV | ss iload=1.5m temp=0 vdd=1.9 | 0.245 | 0.8 | met on the schematic |
+| untrimmed VREF at mean plus or minus 3 sigma of fixed-seed mismatch | at least 1.455, at most 1.545 | 1.5306 | V | ff temp=85 vdd=2.5, 3sigma of 30 samples | 1.4751 | 1.5306 | met on the schematic |
+| VREF drift over 0 to 85 C, box method | at most 60 | 31.271 | ppm/C | ff iload=0 vdd=2.5 | 20.413 | 31.271 | met on the schematic |
+| VREF error from its final value 30 us after a 10 us rail ramp | at most 1 | 0.36426 | % | ss iload=1.5m temp=0 vdd=1.9 | 0.00066541 | 0.36426 | met on the schematic |
 | rail and VDIG current, test mode off, ADC load excluded | at most 120 | 109.86 | uA | tt temp=85 vdd=2.5 | 83.924 | 109.86 | met on the schematic |
-| bandgap voltage at the test pad against the internal node, into 1 Gohm and 50 pF, pad precharged to 0 or 1.5 V | at most 1 | 0.404 | mV | ss temp=85 vdd=1.9 vpad0=0 | 0.261 | 0.404 | met on the schematic |
-| whole circuit with ripple and ADC load, 13.56 MHz rejection, typical corner | at least 40 | 44.302 | dB | tt iload=1.5m temp=0 vdd=1.9 | 44.302 | 49.397 | met on the schematic |
-| whole circuit with ripple and ADC load, 13.56 MHz rejection, every corner | at least 40 | 43.936 | dB | ff iload=1.5m temp=0 vdd=1.9 | 43.936 | 49.494 | met on the schematic |
-| phase margin of the bandgap amplifier loop, test mode idle and VBG with the pad load | at least 45 | 88.55 | deg | ff iload=1.5m temp=85 tmode=0 vdd=1.9 | 88.55 | 90.47 | met on the schematic |
-| phase margin of the RLDO outer loop through the OTA | at least 45 | 72.41 | deg | ff iload=0 temp=85 vdd=1.9 | 72.41 | 76.9 | met on the schematic |
-| phase margin of the flipped-voltage-follower local loop | at least 45 | 50.71 | deg | ff iload=0 temp=0 vdd=2.5 | 50.71 | 84.58 | met on the schematic |
+| bandgap voltage at the test pad against the internal node, into 1 Gohm and 50 pF, pad precharged to 0 or 1.5 V | at most 1 | 0.402 | mV | ss temp=85 vdd=1.9 vpad0=0 | 0.262 | 0.402 | met on the schematic |
+| whole circuit with ripple and ADC load, 13.56 MHz rejection, typical corner | at least 40 | 46.031 | dB | tt iload=1.5m temp=0 vdd=1.9 | 46.031 | 60.295 | met on the schematic |
+| whole circuit with ripple and ADC load, 13.56 MHz rejection, every corner | at least 40 | 45.623 | dB | ff iload=1.5m temp=0 vdd=1.9 | 45.623 | 60.652 | met on the schematic |
+| phase margin of the bandgap amplifier loop, test mode idle and VBG with the pad load | at least 45 | 88.92 | deg | tt iload=1.5m temp=85 tmode=0 vdd=1.9 | 88.92 | 91.02 | met on the schematic |
+| phase margin of the RLDO outer loop through the OTA | at least 45 | 71.45 | deg | ff iload=0 temp=85 vdd=1.9 | 71.45 | 76.45 | met on the schematic |
+| phase margin of the flipped-voltage-follower local loop | at least 45 | 53.22 | deg | ff iload=0 temp=0 vdd=2.5 | 53.22 | 84.24 | met on the schematic |
 | VREF after 1 us and 1 ms rail ramps, an EN-low pulse and late VDIG, every self-biased block started | at least 1.455, at most 1.545 | 1.503 | V | ff en_pulse=0 ramp=1u temp=85 vdd=2.5 vdig_delay=0 | 1.4973 | 1.503 | met on the schematic |
-| model against extracted transistors on 13.56 MHz rejection | at most 3 |  | dB |  |  |  | not measured |
-| worst VREF error over a long digital-load record, in 10-bit LSB, from the model | at most 0.5 |  | LSB |  |  |  | not measured |
-| failures of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
-| unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| worst setup or hold slack at slow and fast Liberty with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| routing, DRC and antenna violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
-| rail to VREF rejection at 10 kHz | at least 60 | 47.458 | dB | ss iload=1.5m temp=0 vdd=1.9 | 47.458 | 58.835 | missed on the schematic (stretch) |
-| VREF disturbance from a 1 V step on the idle test pad | at most 0.5 | 0.014 | mV | ss temp=0 vdd=1.9 | 0 | 0.014 | met on the schematic (stretch) |
+| model against extracted transistors on 13.56 MHz rejection | at most 3 | 0.055627 | dB | tt | 0.055627 | 0.055627 | met on the schematic |
+| worst VREF error over a long digital-load record, in 10-bit LSB, from the model | at most 0.5 | 0.45537 | LSB | ss | 0.30732 | 0.45537 | met on the schematic |
+| failures of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup or hold slack at slow and fast Liberty with 5% derate | at least 0 | 0.2244 | ns | tt | 0.2244 | 0.2244 | met |
+| routing, DRC and antenna violations of the routed controller | at most 0 | 0 |  | tt | 0 | 0 | met |
+| rail to VREF rejection at 10 kHz | at least 60 | 47.458 | dB | ss iload=1.5m temp=0 vdd=1.9 | 47.458 | 58.834 | missed on the schematic (stretch) |
+| VREF disturbance from a 1 V step on the idle test pad | at most 0.5 | 0.005 | mV | ss temp=0 vdd=1.9 | 0 | 0.005 | met on the schematic (stretch) |
 
-Rows marked not measured belong to the real-number model, the test-mode
-controller and its flow, which were not built at that commit. The remaining
-misses are listed in `signoff/pending`.
-
-The benches print more than their rows. In the earlier full run at commit
-477ea2d, whose rows gave the same figures: the operating points of the
-psr, loadstep, accuracy and drift benches moved by at most 0.018 mV over
-their check (`op_drift_mv`), the fold sink's 13.56 MHz current was at most 0.14 uA
-peak-to-peak (`bias_line_ripple_ua`, budget 0.2 uA), MC kept at least
-0.75 V over Vdsat (`mc_sat_margin_v`), the FVF loop crossed over at 0.48 to
-1.06 MHz with 21 to 23 dB at DC, and the highest VREF in any start-up case
-was 1.734 V (`vmax_1v8_v`, ss, 2.5 V, 85 C), under the 1.8 V of the devices
-that VREF supplies.
+The benches print more than their rows. In the same run: the operating
+points of the psr, loadstep, accuracy and drift benches moved by at most
+0.011 mV over their check (`op_drift_mv`), the fold sink's 13.56 MHz
+current was at most 0.14 uA peak-to-peak (`bias_line_ripple_ua`, budget
+0.2 uA), MC kept at least 0.75 V over Vdsat (`mc_sat_margin_v`), the FVF
+loop crossed over at 0.40 to 0.85 MHz with 21 to 23 dB at DC, and neither
+select rose above 0.1 mV while the controller started unreset
+(`select_max_v`). The highest VREF in any start-up case was 1.738 V
+(`vmax_1v8_v`, ff, 2.5 V, 0 C, 1 ms ramp with the EN pulse and late VDIG),
+which came from steps too long across the EN pulse. With 1 ns steps there,
+as the bench now takes them, that point peaks at 1.600 V in `signoff sim`,
+and the highest peak is 1.689 V (ss, 2.5 V, 85 C, 1 us ramp; 1.691 V when
+rerun with 5 ns steps), under the 1.8 V of the devices that VREF supplies.
 
 ## Setting up
 
 The project needs the SKY130 PDK at `$PDK_ROOT/sky130A`, ngspice 45, xschem,
 Magic, KLayout, Yosys with its built-in `read_slang`, OpenROAD with
-OpenROAD-flow-scripts at `$FLOW_HOME`, Python 3 with its venv module, and the sign-off command
-`signoff`, which judges every row of the specification and checks the drawn
-RLDO core (DRC, LVS, extraction). Only a run whose last line is
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is listed in `signoff/pending`.
+OpenROAD-flow-scripts at `$FLOW_HOME`, Icarus Verilog, Python 3 with its
+venv module, and the sign-off command `signoff`, which judges every row of
+the specification and checks the drawn RLDO core (DRC, LVS, extraction).
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is listed in `signoff/pending`.
 
 ```
 make sim     # whole chain at typical: VREF, settling and 13.56 MHz rejection
 make test    # what CI runs: netlists, layout, project tests, signoff run, pending list
 ```
 
-`make test` installs pytest into its own environment under `build/`.
-`bash .ci/run` installs make and Python's venv module and then runs
-`make test`. Outside CI, `make crossings` runs the blocks' shortest benches
-and the chain's rejection, load-step and settling benches at the crossings
-of the ranges, and `make extra` runs the ADC load step at every corner and
-the rejection by band at typical. `make plot` redraws the layout picture
-with KLayout's Python module (`PYTHON_EXE`).
+`make test` installs pytest and numpy into its own environment under
+`build/`. `bash .ci/run` installs make, Icarus Verilog and Python's venv
+module and then runs `make test`. Outside CI, `make crossings` runs the
+blocks' shortest benches and the chain's rejection, load-step and settling
+benches at the crossings of the ranges, `make extra` runs the ADC load step
+at every corner and the rejection by band at typical, and `make curves`
+runs the datasheet's sweeps and waveforms and draws them with matplotlib
+from its own environment. `make plot` redraws the layout picture with
+KLayout's Python module (`PYTHON_EXE`).
 
 ## Layout of the project
 
@@ -147,7 +152,7 @@ metal2 to metal3 tracks in a channel below it, and nets shared between
 channels run on metal4 along the left edge, where the ports are labelled.
 
 `signoff/vref_rldo.toml` judges the core on its extraction. The figures
-below are from the same CI run on commit 2d12abc, which ended SIGNOFF OPEN
+below are from the same run on commit 2ebcebe, which ended SIGNOFF OPEN
 for this configuration.
 
 | Check | Result |
@@ -156,7 +161,7 @@ for this configuration.
 | lvs | 41 devices and 14 ports match |
 | pex | 5375 fF of wiring capacitance |
 | area | 75192 um2 (285 by 264 um) |
-| rldo_rejection_13m56 | worst 43.57 dB at ff, 1.9 V, 0 C, 1.5 mA, 59.07 dB at best, against at least 40 dB; open, because signoff counts the row only when every cell of its bench is drawn |
+| rldo_rejection_13m56 | worst 45.56 dB at ff, 1.9 V, 0 C, 1.5 mA, 61.00 dB at best, against at least 40 dB; open, because signoff counts the row only when every cell of its bench is drawn |
 | faults | MC's well tied to VRECT is caught by lvs |
 
 ## Design notes
@@ -199,87 +204,91 @@ finished there.
 ## Rejection by band
 
 `signoff sim benches/extra.toml bands --corner tt --at iload=1.5m` (`make
-extra`, 2026-12-22, extracted RLDO core, tt, 2.2 V, 27 C, 1.5 mA) takes
-the outer loop out by holding VSET with 1 F, and then the FVF loop as well
-by holding the pass gate to the rail. The rail-to-VREF rejection in dB:
+extra`, 2026-12-22, commit 2ebcebe, extracted RLDO core, tt, 2.2 V, 27 C,
+1.5 mA) takes the outer loop out by holding VSET with 1 F, and then the
+FVF loop as well by holding the pass gate to the rail. The rail-to-VREF
+rejection in dB:
 
 | Frequency | Whole chain | VSET held | VSET and pass gate held |
 |---|---|---|---|
 | 1 kHz | 68.1 | 39.6 | 21.2 |
-| 10 kHz | 52.8 | 39.6 | 21.3 |
-| 30 kHz | 43.4 | 39.3 | 21.9 |
-| 100 kHz | 38.1 | 38.4 | 25.8 |
-| 300 kHz | 38.7 | 37.8 | 33.6 |
-| 1 MHz | 36.1 | 37.5 | 43.8 |
-| 3 MHz | 38.4 | 38.5 | 52.4 |
-| 13.56 MHz | 45.1 | 45.1 | 57.7 |
-| 100 MHz | 57.8 | 57.8 | 58.5 |
+| 10 kHz | 52.8 | 39.6 | 21.4 |
+| 30 kHz | 43.4 | 39.3 | 22.2 |
+| 100 kHz | 37.9 | 38.4 | 27.1 |
+| 300 kHz | 38.6 | 37.9 | 35.5 |
+| 1 MHz | 37.2 | 38.5 | 45.8 |
+| 3 MHz | 40.4 | 40.5 | 54.4 |
+| 13.56 MHz | 47.1 | 47.0 | 59.7 |
+| 30 MHz | 53.0 | 52.9 | 60.3 |
+| 100 MHz | 59.8 | 59.8 | 60.5 |
 
 The outer loop sets the rejection below about 30 kHz. From there to about
-500 kHz the FVF loop absorbs the current that the rail pushes through MP
-(12 to 18 dB better than with the loop taken out). Above about 1 MHz the
-2 nF decoupling sets the level, and what reaches VREF there is the pass
-gate's imperfect tracking of the rail: with the gate tied to the rail the
-rejection at 13.56 MHz would be 57.7 dB instead of 45.1 dB. The lowest
-figure, 36 dB near 1 MHz, is where the FVF loop runs out and the
-decoupling has not yet taken over, and it sets the load step.
+300 kHz the FVF loop absorbs the current that the rail pushes through MP
+(11 to 17 dB better than with the loop taken out between 30 and 100 kHz).
+Above about 1 MHz the 2.5 nF decoupling sets the level, and what reaches
+VREF there is the pass gate's imperfect tracking of the rail: with the gate
+tied to the rail the rejection at 13.56 MHz would be 59.7 dB instead of
+47.1 dB. The lowest figures, about 37 dB from 100 kHz to 1 MHz, are where
+the FVF loop runs out and the decoupling has not yet taken over, and they
+set the load step.
 
 ## ADC load switched on and off
 
 `signoff sim benches/extra.toml adcstep` at each corner (`make extra`,
-2026-12-22, extracted RLDO core) switches the ADC's 1.5 mA onto VREF with a
-1 ns edge, holds it 40 us and switches it off, with the neighbour at 20 mA.
-Recovery is the time until VREF stays within 0.73 mV (half an LSB) of its
-settled value.
+2026-12-22, commit 2ebcebe, extracted RLDO core) switches the ADC's 1.5 mA
+onto VREF with a 1 ns edge, holds it 40 us and switches it off, with the
+neighbour at 20 mA. Recovery is the time until VREF stays within 0.73 mV
+(half an LSB) of its settled value.
 
 | Corner | Dip | Recovery | Overshoot | Recovery |
 |---|---|---|---|---|
-| tt, 2.2 V, 27 C | 154 mV | 19.9 us | 71.6 mV | 11.6 us |
-| ss, 1.9 V, 0 C | 177 mV | 26.2 us | 78.6 mV | 15.1 us |
-| ff, 2.5 V, 85 C | 141 mV | 15.2 us | 68.3 mV | 8.9 us |
+| tt, 2.2 V, 27 C | 143 mV | 19.8 us | 69.1 mV | 10.9 us |
+| ss, 1.9 V, 0 C | 165 mV | 26.1 us | 76.2 mV | 14.5 us |
+| ff, 2.5 V, 85 C | 133 mV | 15.2 us | 65.5 mV | 8.3 us |
 
 The dip is held by the limiter, which pulls the pass gate once MC falls to
 about a third of its current, and the slow part of the recovery is the
 filtered sense copy catching up. The overshoot is over in about 150 ns, as
-1.5 mA charges 2 nF at 0.75 V/us, before the pass gate can rise. Neither
+1.5 mA charges 2.5 nF at 0.6 V/us, before the pass gate can rise. Neither
 reaches the aim of well under 100 mV and about 10 us, and both are listed
 in `signoff/pending`.
 
 ## Start-up
 
 The `system` bench of the sign-off run above prints the start-up
-figures. With no ADC load, VREF reaches 1.25 V 1.7 to 3.2 us after the bias
-core starts. With the 1.5 mA load it takes 2.9 to 9.7 us and VREF sits at
-1.26 to 1.32 V until the bandgap takes over, because the limiter's pull on
-the pass gate is kept at about 100 uA to hold the peak after a late VDIG
-at 1.73 V. The bandgap overshoots while it starts on the floor, VBG by
-1.5 to 35 % (worst at ss, 2.5 V, 0 C, no load), which the filter and the
-outer loop absorb: settling stays at 0.37 % or less. Both are listed in
+figures. With no ADC load, VREF reaches 1.25 V 1.9 to 3.8 us after the bias
+core starts. With the 1.5 mA load it takes 3.4 to 10.1 us and VREF sits at
+1.25 to 1.32 V until the bandgap takes over, because the limiter's pull on
+the pass gate is kept at about 100 uA to hold the peak after a late VDIG.
+The bandgap overshoots while it starts on the floor, VBG by 1.4 to 32.6 %
+(worst at ss, 2.5 V, 0 C, no load), which the filter and the outer loop
+absorb: settling stays at 0.37 % or less. Both are listed in
 `signoff/pending`.
 
 ## Crossings of the ranges
 
-`make crossings` (2026-12-22, extracted RLDO core, outside CI) runs the
-blocks' shortest benches and the chain's `psr`, `loadstep` and `system`
-benches at both ADC loads at the crossings that the sign-off corners leave
-out: ss at 0 C and 2.5 V, ff at 85 C and 1.9 V, ff transistors with high
-resistance and capacitance, and ss transistors with low resistance and
-capacitance (both at 1.9 V, the first at 85 C and the second at 0 C). Every
-block worked and every row that these benches carry was met:
+`make crossings` (2026-12-22, commit 2ebcebe, extracted RLDO core,
+outside CI) runs the blocks' shortest benches and the chain's `psr`,
+`loadstep` and `system` benches at both ADC loads at the crossings that the
+sign-off corners leave out: ss at 0 C and 2.5 V, ff at 85 C and 1.9 V, ff
+transistors with high resistance and capacitance, and ss transistors with
+low resistance and capacitance (both at 1.9 V, the first at 85 C and the
+second at 0 C). Every block worked and every row that these benches carry
+was met:
 
 | Crossing | 13.56 MHz rejection | Load step | Settling | Floor delay with 1.5 mA |
 |---|---|---|---|---|
-| ss, 0 C, 2.5 V | 45.4 dB | 0.395 mV | 0.12 % | 6.4 us |
-| ff, 85 C, 1.9 V | 43.6 dB | 0.788 mV | 0.002 % | 6.8 us |
-| ff, high R and C, 85 C, 1.9 V | 44.2 dB | 0.849 mV | 0.47 % | 14.5 us |
-| ss, low R and C, 0 C, 1.9 V | 43.7 dB | 0.766 mV | 0.0005 % | 4.9 us |
+| ss, 0 C, 2.5 V | 47.4 dB | 0.392 mV | 0.16 % | 6.7 us |
+| ff, 85 C, 1.9 V | 45.6 dB | 0.739 mV | 0.001 % | 5.9 us |
+| ff, high R and C, 85 C, 1.9 V | 46.2 dB | 0.807 mV | 0.48 % | 14.6 us |
+| ss, low R and C, 0 C, 1.9 V | 45.7 dB | 0.720 mV | 0.001 % | 5.2 us |
 
-The figures are the worse of the two loads. The filter's time constant
-ranged from 1.72 to 2.96 us, the bias started by 2.12 V of rail in the
-slowest case, and the test mux's error at the pad stayed within 0.54 mV.
-The load step at ff with high resistance and capacitance leaves only 6 %
-of margin, and the floor there takes 14.5 us with the ADC load, which the
-start-up item in `signoff/pending` already covers.
+The figures are the worse of the two loads, and the rejection is the `psr`
+bench's. The filter's time constant ranged from 1.72 to 2.96 us, the bias
+started by 2.12 V of rail in the slowest case, and the test mux's error at
+the pad stayed within 0.54 mV. The load step at ff with high resistance and
+capacitance leaves 10 % of margin, and the floor there takes 14.6 us with
+the ADC load, which the start-up item in `signoff/pending` already covers.
 
 ## Test-mode controller implementation
 
