@@ -90,19 +90,17 @@ TPAD load in test                         1 Gohm and 50 pF
 
 The bandgap, the filter, the decoupling's gate units and the ADC's
 reference input are 1.8 V devices supplied from VREF, so VREF must stay
-below 1.8 V in every mode. The highest VREF in any start-up case is 1.69 V
-(ss, 2.5 V, 85 C, 1 us rail ramp), from ``vmax_1v8_v`` of the ``ramps``
-bench in the sign-off run below and again at 5 ns steps in ``signoff sim``.
-That run printed 1.738 V after the EN pulse on the 1 ms ramp, where its
-steps were too long. The bench now forces 1 ns steps there, and the same
-point peaks at 1.600 V.
+below 1.8 V in every mode. The highest VREF in any start-up case of the
+sign-off run below is 1.689 V (ss, 2.5 V, 85 C, 1 us rail ramp, from
+``vmax_1v8_v`` of the ``ramps`` bench), and 1.691 V when that point is
+rerun with 5 ns steps.
 Every device that can see more than 1.8 V in any state, EN low included,
 is a g5v0d10v5 device. VDIG must not exceed 1.95 V.
 
 Electrical characteristics
 --------------------------
 
-The figures come from ``make test`` on a clean clone of commit 2ebcebe
+The figures come from ``bash .ci/run`` on a clean clone of commit c5c6d01
 (2026-12-22, 8 cores, empty HOME), which runs ``signoff run`` on both
 configurations. Each transistor row runs the tt models, the ss models with
 high resistance and capacitance and the ff models with low resistance and

@@ -36,23 +36,26 @@ procedure, is `doc/datasheet.rst`.
 ## Results
 
 The table below is copied from `build/signoff/zarin_vref/spec/table.md` of
-`make test` (which runs `signoff run` on both configurations) on a clean
-clone of commit 2ebcebe on 2026-12-22, on 8 cores, with an empty HOME.
-`signoff/zarin_vref.toml` ended SIGNOFF PASS and `signoff/vref_rldo.toml`
-SIGNOFF OPEN, on the one row listed in `signoff/pending` below. The RLDO
-core is simulated as its extraction (`parasitics = "c"`) and every other
-cell is its schematic with estimated wire loads, which is why signoff words
-every status "on the schematic". The corners are tt, ss and ff over 1.9 and
-2.5 V, 0 and 85 C and both ADC loads. The three planted faults were caught:
-R3 of the bandgap core drawn 5 % short by the drift row, three of the five
-decoupling units left out by the reference-error row, and a one-period
-break-before-make wait by the logic bench. The specification part took
-45 minutes and the faults 6, while `make curves`, `make extra`
-and `make crossings` shared the machine for the first 35 minutes. In the
-run before it (commit 4299711), alone on the machine, they took 51 and
-8 minutes. Most of the time goes to the whole-chain start-up runs with
-ripple, the test-pad and start-up runs that carry the controller's gates,
-and the 360 accuracy samples, so CI does not fit the 30 minutes aimed at.
+`bash .ci/run` (which runs `make test`, and so `signoff run` on both
+configurations) on a clean clone of commit c5c6d01 on 2026-12-22, on 8
+cores, with an empty HOME. `signoff/zarin_vref.toml` ended SIGNOFF PASS and
+`signoff/vref_rldo.toml` SIGNOFF OPEN, on the one row listed in
+`signoff/pending` below. The RLDO core is simulated as its extraction
+(`parasitics = "c"`) and every other cell is its schematic with estimated
+wire loads, which is why signoff words every status "on the schematic".
+The corners are tt, ss and ff over 1.9 and 2.5 V, 0 and 85 C and both ADC
+loads. The three planted faults were caught: R3 of the bandgap core drawn
+5 % short by the drift row, three of the five decoupling units left out by
+the reference-error row, and a one-period break-before-make wait by the
+logic bench. The whole CI run took 34 minutes, of which the specification
+part took 29 and the faults 4, with `make sim` sharing the machine for its
+first 4 minutes. Most of the time goes to the start-up runs that carry the
+controller's gates, the 360 accuracy samples, the whole-chain start-up
+runs with ripple and the test-pad runs. The same table came out of two
+earlier full runs of `make test` on clean clones, at 4299711 (alone on the
+machine, 51 and 8 minutes, before the whole-chain bench was made faster)
+and at 2ebcebe (45 and 6 minutes, while `make curves`, `make extra` and
+`make crossings` shared the machine for the first 35 minutes).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -85,12 +88,12 @@ current was at most 0.14 uA peak-to-peak (`bias_line_ripple_ua`, budget
 0.2 uA), MC kept at least 0.75 V over Vdsat (`mc_sat_margin_v`), the FVF
 loop crossed over at 0.40 to 0.85 MHz with 21 to 23 dB at DC, and neither
 select rose above 0.1 mV while the controller started unreset
-(`select_max_v`). The highest VREF in any start-up case was 1.738 V
-(`vmax_1v8_v`, ff, 2.5 V, 0 C, 1 ms ramp with the EN pulse and late VDIG),
-which came from steps too long across the EN pulse. With 1 ns steps there,
-as the bench now takes them, that point peaks at 1.600 V in `signoff sim`,
-and the highest peak is 1.689 V (ss, 2.5 V, 85 C, 1 us ramp; 1.691 V when
-rerun with 5 ns steps), under the 1.8 V of the devices that VREF supplies.
+(`select_max_v`). The highest VREF in any start-up case was 1.689 V
+(`vmax_1v8_v`, ss, 2.5 V, 85 C, 1 us ramp; 1.691 V when rerun with 5 ns
+steps), under the 1.8 V of the devices that VREF supplies. The run at
+2ebcebe printed 1.738 V after the EN pulse on the 1 ms ramp, which came
+from steps too long across the pulse; the bench now takes 1 ns steps
+there.
 
 ## Setting up
 
@@ -152,7 +155,7 @@ metal2 to metal3 tracks in a channel below it, and nets shared between
 channels run on metal4 along the left edge, where the ports are labelled.
 
 `signoff/vref_rldo.toml` judges the core on its extraction. The figures
-below are from the same run on commit 2ebcebe, which ended SIGNOFF OPEN
+below are from the same run on commit c5c6d01, which ended SIGNOFF OPEN
 for this configuration.
 
 | Check | Result |
@@ -441,7 +444,7 @@ schematics.
 | `fit_pin_db` | 2.10 | 2.41 | 1.85 | |
 | `fit_step_pct` | 0.81 | 0.86 | 2.13 | |
 | RLDO poles | 8 | 6 | 8 | |
-| run time | 3 min 6 s | 2 min 58 s | 3 min 26 s | |
+| run time | 1 min 59 s | 2 min 7 s | 2 min 3 s | |
 
 The reference error is met at every corner with the 2.5 nF of decoupling.
 With the earlier 2 nF it was 0.511 LSB at ss, 1.9 V, 0 C (0.379 at tt,
