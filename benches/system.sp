@@ -54,8 +54,10 @@ let t = time[first,last]
 let w = 2 * pi * 13.56e6
 let ref = v(vref)[first,last] - mean(v(vref)[first,last])
 let rail = v(vrect)[first,last] - mean(v(vrect)[first,last])
-let ref_amp = sqrt(mean(ref * sin(w * t))^2 + mean(ref * cos(w * t))^2)
-let rail_amp = sqrt(mean(rail * sin(w * t))^2 + mean(rail * cos(w * t))^2)
+let sine = sin(w * t)
+let cosine = cos(w * t)
+let ref_amp = sqrt(mean(ref * sine)^2 + mean(ref * cosine)^2)
+let rail_amp = sqrt(mean(rail * sine)^2 + mean(rail * cosine)^2)
 let rejection = 20 * log10(rail_amp / ref_amp)
 let good = abs($vref_final / 1.5 - 1) lt 0.03
 let rail_pp_mv = rail_amp * 4 * 1000

@@ -129,6 +129,34 @@ Start-up overshoot and stall after the limiter change (attempt 2)
    pass gate with about 100 uA instead of 200 uA. The peak after a late VDIG
    at tt, 2.5 V, 85 C fell from 1.78 to 1.67 V.
 
+Floor level lowered (attempt 3)
+   Without the ADC load at 2.5 V the floor was 1.59 V at ss and 0 C and
+   1.31 V at ff and 85 C. The floor is I x RZ on VSET plus MC's
+   source-gate voltage, and the second spreads by about 190 mV over process
+   and temperature while the first stays within about 20 mV. RZ went from
+   215 to 170 um. The floor at ss, 2.5 V, 0 C fell to 1.50 V, but at ff and
+   at tt, 85 C, 1.9 V with 1.5 mA VREF no longer reached 1.25 V before the
+   filter rose, and the bandgap's overshoot there grew from 5.2 to 10.0 %
+   and from 3.2 to 9.1 % (system bench, extracted RLDO core). RZ was
+   restored.
+
+Floor detector on VREF (attempt 4)
+   A comparator of VFB against a pnp Vbe plus I x R level of 1.14 V (a
+   floor of 1.38 V) was added, and its current raised the limiter's pull
+   while VREF was below that floor. VREF then reached 1.25 V 1.1 to 2.0 us
+   after the bias core at eight system points (ss, tt and ff, 1.9 and
+   2.5 V, 0 and 85 C, 0 and 1.5 mA), against 2.1 to 10.1 us before, but the
+   level stayed at 1.26 to 1.63 V. Below the floor the FVF holds VREF at
+   VSET plus MC's source-gate voltage whatever pulls on the pass gate, and
+   above it nothing lowers VSET. The comparator's other output was then
+   made to pull the floor's gate GFL down above the floor, which gave 1.18
+   to 1.61 V, because the Vbe and I x R node rose to 1.33 V while the bias
+   started and VSET cannot be pulled down once the follower has raised it.
+   Both were removed. A floor within 1.30 to 1.45 V needs VSET regulated
+   from VREF during start-up, for example by holding the OTA's reference
+   input at such a level until the bandgap is up. That changes the
+   regulator's architecture and was not built.
+
 Pass-gate pull-up from the fold node
    A PMOS pull-up on G, switched by an NMOS on the fold node F, was tried
    for the ADC load release. F sits at 0.57 V at ff, 85 C and zero load,
