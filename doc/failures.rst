@@ -177,6 +177,137 @@ Systematic offset moved with corner
    that its VSG matches the degenerated load at tt, and the offset stays
    within 0.2 mV.
 
+Start-up overshoot of VBG (attempt 1)
+   OUT1 started near VSS and the kick through M11 held it there, so M7 was
+   fully on while VREF rose and VBG followed VREF to its floor. ``bg_ramp``
+   at ss with a 1 us ramp and a 1.65 V hold put VBG 33.4 % over its final
+   value, and ``system`` gave 32.6 % at ss, 2.5 V, 0 C without load. Two
+   30 by 30 um MIM units were placed from OUT1 to VREF, and M11's source was
+   taken to VSS through one tail unit (1 uA). VBG then stayed low during the
+   ramp but overshot by 9.6 % at the 1.65 V hold, 2.4 % at a 1.3 V hold and
+   5.0 % on ``system`` at the same point. While the pair was starved, MIR
+   sat at VREF, and the 2 uA tail needed about 1 us to pull it back, so M4
+   could not lift OUT1 in time. The current-limited kick was kept.
+
+Start-up overshoot of VBG (attempt 2)
+   Two sinks from NBIAS (W of 1 um, L of 8 um, about 60 nA each) were left
+   on MIR and OUT1 to keep the load mirror conducting. The overshoot at the
+   hold fell to 0.99 % (1.65 V) and 0.57 % (1.3 V), but VBG moved up by
+   0.8 mV and the rise from the 1.3 V hold to 1.5 V still overshot by
+   2.9 %. C1 causes that step error. VBG stays put while OUT1 must follow
+   VREF, so the OTA has to deliver C1 times the slope of VREF. The sinks
+   were removed.
+
+Start-up overshoot of VBG (attempt 3)
+   A MIM capacitor as large as C1 (22 by 22 um, C9) was placed from MIR to
+   VSS. It draws the same current through M3 during a VREF ramp, and M4
+   returns it into OUT1. With the sinks of attempt 2 the step overshoot fell
+   to 1.6 %, but the overshoot at the 1.65 V hold rose to 2.3 % because MIR,
+   now slower, drifted back up after the ramp. C9 was kept.
+
+Start-up overshoot of VBG (attempt 4)
+   M19 and M20 (one tail unit, switched by SU) hold MIR at its bias only
+   while the kick runs, so the mirror is ready when the pair takes over and
+   leaves no offset afterwards. The kick became two tail units. ``bg_ramp``
+   at ss gave 0.85 % at the 1.65 V hold and 1.45 % on the step from 1.3 V,
+   and ``system`` gave 1.08 % at ss, 2.5 V, 0 C and 0.66 % at ss, 1.9 V,
+   0 C, 1.5 mA. The kick then took about 5 us to pull OUT1 down against
+   the two MIM units, and ``settle_err_pct`` at ss, 1.9 V, 0 C, 1.5 mA rose
+   to 1.60 %, over its limit of 1 %. The capacitor from OUT1 to VREF was cut
+   to one 20 by 20 um unit (C8) and the kick to three tail units (M16).
+
+Start-up overshoot of VBG (attempt 5)
+   This is the design as kept. VBG no longer follows VREF while it ramps,
+   and the peak now comes later, when VREF turns from falling to rising
+   near its floor. M7 then has only 65 to 100 mV across it, so VBG follows
+   that turn by 11 to 14 mV before the bandgap loop (crossover about
+   130 kHz) pulls it back. The aim of at most 1 % is not met at two of
+   the five points. VBG now reaches 1.22 V 2.2 to 2.5 us after the end of
+   the ramp on ``bg_ramp`` instead of at once, and ``settle_err_pct`` at
+   ss, 1.9 V, 0 C, 1.5 mA rose from 0.36 to 0.53 %. The bandgap's phase
+   margin fell from 88.9 to 74.4 degrees (worst at ff, ``loop`` over every
+   point at ss, tt and ff), because C9 slows the mirror.
+
+   .. list-table:: ``system``, ``vbg_overshoot_pct`` (signoff sim,
+      schematic bandgap, extracted RLDO core)
+      :header-rows: 1
+
+      * - Corner, rail, temperature, load
+        - Before (%)
+        - After (%)
+        - ``settle_err_pct`` after
+      * - ss, 2.5 V, 0 C, 0
+        - 32.60
+        - 1.16
+        - 0.012
+      * - ss, 1.9 V, 0 C, 1.5 mA
+        - 7.07
+        - 0.46
+        - 0.529
+      * - tt, 2.2 V, 27 C, 0
+        - 17.26
+        - 1.17
+        - 0.005
+      * - ff, 2.5 V, 85 C, 0
+        - 2.10
+        - 0.95
+        - 0.002
+      * - ff, 1.9 V, 0 C, 1.5 mA
+        - 6.73
+        - 0.87
+        - 0.003
+
+   .. list-table:: ``bg_ramp`` with a 1 us ramp, peak over the final VBG
+      (signoff sim, schematic)
+      :header-rows: 1
+
+      * - Corner, hold
+        - On the hold, before (%)
+        - On the hold, after (%)
+        - After the rise to 1.5 V, before (%)
+        - After the rise to 1.5 V, after (%)
+      * - ss, 1.65 V
+        - 33.35
+        - 0.49
+        - 0.02
+        - 0.41
+      * - ss, 1.3 V
+        - 5.00
+        - 0.11
+        - 2.47
+        - 1.07
+      * - tt, 1.65 V
+        - 33.27
+        - 0.43
+        - 0.02
+        - 0.35
+      * - tt, 1.3 V
+        - 4.92
+        - 0.19
+        - 2.36
+        - 0.89
+      * - ff, 1.65 V
+        - 9.88
+        - 0.36
+        - 0.02
+        - 0.30
+      * - ff, 1.3 V
+        - 4.80
+        - 0.13
+        - 2.41
+        - 0.94
+
+Start-up overshoot of VBG (attempt 6)
+   Changes for a faster loop were tried on top of attempt 5 and reverted.
+   C1 and C9 of 18 by 18 um, with a kick of two units, gave 0.97 % at tt,
+   2.2 V, 27 C but 1.28 % at ff, 2.5 V, 85 C, where the faster slew of OUT1
+   lifted the peak of the start-up itself. At 16 by 16 um the start-up
+   overshot by 2.2 % at tt.
+   MIM capacitors across R5 and R6 (30 by 30 um) to speed up the mirror
+   gave 1.04 % at tt. M7 at L of 1 um (W of 392 um) left the peak in place
+   and moved VBG down by 2.3 mV. The sinks of attempt 2 added to attempt 5
+   moved VBG up by 0.7 mV and left the peak within 0.1 mV.
+
 Bias, level shifter and test mux
 --------------------------------
 

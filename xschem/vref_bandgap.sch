@@ -65,11 +65,11 @@ C {devices/lab_wire.sym} 810 0 0 0 {name=l4 sig_type=std_logic lab=SU}
 C {sky130_fd_pr/nfet_01v8.sym} 950 200 0 0 {name=M11 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 970 170 970 120 {lab=OUT1}
 C {devices/lab_pin.sym} 970 120 0 0 {name=l5 sig_type=std_logic lab=OUT1}
-N 970 230 970 600 {lab=VSS}
+N 970 230 970 300 {lab=KICK}
 N 970 200 1050 200 {lab=VSS}
 N 1050 200 1050 600 {lab=VSS}
-T {pulls the output gate
-low from the zero state} 1060 260 0 0 0.2 0.2 {}
+T {switches the kick onto
+out1 in the zero state} 1060 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1700 -510 0 0 {name=R5 W=1.41 L=440 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1680 -510 0 0 {name=l6 sig_type=std_logic lab=VSS}
 N 1700 -600 1700 -540 {lab=VREF}
@@ -251,3 +251,34 @@ C {devices/capa.sym} 4900 380 0 0 {name=C6 m=1 value=20f footprint=1206 device="
 N 4900 410 4900 600 {lab=VSS}
 T {wire estimates on
 mir, vbg, out1, inp, inn and eb} 4700 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 950 330 0 0 {name=M16 L=2 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 930 330 0 0 {name=l26 sig_type=std_logic lab=NBIAS}
+C {devices/lab_wire.sym} 970 280 0 0 {name=l27 sig_type=std_logic lab=KICK}
+N 970 360 970 600 {lab=VSS}
+N 970 330 1050 330 {lab=VSS}
+T {three tail units,
+a current-limited kick} 1060 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M19 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 200 0 0 {name=l28 sig_type=std_logic lab=SU}
+C {devices/lab_pin.sym} 1420 120 0 0 {name=l29 sig_type=std_logic lab=MIR}
+N 1420 170 1420 120 {lab=MIR}
+N 1420 200 1500 200 {lab=VSS}
+N 1500 200 1500 600 {lab=VSS}
+N 1420 230 1420 300 {lab=HOLD}
+C {devices/lab_wire.sym} 1420 280 0 0 {name=l30 sig_type=std_logic lab=HOLD}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 330 0 0 {name=M20 L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 330 0 0 {name=l31 sig_type=std_logic lab=NBIAS}
+N 1420 360 1420 600 {lab=VSS}
+N 1420 330 1500 330 {lab=VSS}
+T {holds mir at its bias
+while the kick runs} 1510 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 -300 2 0 {name=C9 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+N 1820 -340 1820 -330 {lab=MIR}
+C {devices/lab_pin.sym} 1820 -270 0 0 {name=l32 sig_type=std_logic lab=VSS}
+T {same as c1, so a vref
+ramp moves out1 along} 1835 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -400 0 0 {name=C8 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+N 2300 -600 2300 -430 {lab=VREF}
+N 2300 -370 2300 -300 {lab=OUT1}
+T {keeps m7 off while
+vref ramps} 2310 -540 0 0 0.2 0.2 {}
