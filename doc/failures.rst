@@ -142,6 +142,79 @@ VREF shunt too slow for the load release
    about 150 ns, before the comparator's node had moved. It was removed,
    and the overshoot stays 67 to 77 mV.
 
+ADC load step, stronger pull-down alone (attempt 3)
+   MLG at 100/0.5 um gave a dip of 171.7 mV at ss in ``adcstep`` against
+   164.6 mV, because its larger gate slowed LY, which MLP charges with only
+   0.82 uA there. Halving RSA alone left the dip at 162 mV and the recovery
+   at 23.6 us, and raised ``loadstep`` at ss, 1.9 V, 0 C, 1.5 mA from 0.80 to
+   0.82 mV. Both were reverted (extracted core, as in every figure below).
+
+ADC load step, wider limiter mirror (attempt 4)
+   MLP four times wider with MLM at eight times MLD kept the trip point but
+   gave a dip of 177 mV at ss, because MLM's gate loaded LX, which then
+   lagged MLR. A 1.8 pF capacitor from VREF to LX alone left the dip at
+   166 mV, because MLG gave only 50 uA at ss and could not hold VREF. The
+   capacitor was kept for the attempts that followed.
+
+ADC load step, trip closer to the operating point (attempt 5)
+   MLM at 2.2 times MLD against MLP at three times its old width tripped the
+   limiter at about 70 % of MC's idle current, and the dip at ss fell to
+   98.9 mV. At ss, 1.9 V, 0 C and full load, though, MLM's saturation
+   current was only 8 % above MLP's and LY sat at 0.13 V at the operating
+   point, well inside the mismatch of the replica and its mirrors. It was
+   reverted.
+
+ADC load step, OTA frozen while the limiter acts (attempt 6)
+   An NMOS on NOD, driven from LY, cut the OTA's tail while MC was starved,
+   so that VSET would not wind up. Recovery at ss rose from 14.7 to 16.0 us,
+   because the OTA was left the whole error once the limiter released. In
+   ``loadstep`` at ss, 1.9 V, 0 C, 1.5 mA the rail then alternated by about
+   1.5 mV from one time step to the next, a trapezoidal artefact, and the
+   bench read 0.85 mV instead of 0.82 mV. It was removed.
+
+ADC load step, boost of the sense filter (attempt 7)
+   A mirror of MLY that charges SAF hands the limiter's current over to the
+   adaptive sink. At 13 times MLY's current it drove SAF past SA, VREF rose
+   to 1.554 V and recovery at ss took 19.4 us, so the kept boost is twice
+   MLY's current. The first mirror sat in an n-well on VRECT, whose drain
+   junction coupled the rail step into SAF (``loadstep`` 0.817 mV at ss
+   against 0.804 mV without it), so the mirror runs from VREF. With the
+   mirror on VREF, ``ramps`` at ss, 2.5 V, 0 C, 1 us ramp and 5 us EN pulse
+   started from an operating point with SAF at -1349 V and VREF at -0.92 V,
+   a false solution of res_xhigh_po's behavioural body, and VREF ended at
+   0.72 V. RSA is now res_high_po of the same resistance (220/0.35 um).
+
+ADC load step, faster sense filter (attempt 8)
+   RSA at a third of its length brought recovery at ss from 14.4 to 11.7 us
+   with the new limiter, but raised ``loadstep`` at ss, 1.9 V, 0 C, 1.5 mA
+   to 0.84 mV and cut the FVF margin at ff, 2.5 V, 0 C, no load to 51
+   degrees. It was not kept.
+
+ADC load step after the limiter change (attempt 9)
+   The limiter now trips at about 43 % of MC's idle current (57 % of its
+   full-load current at ss, 1.9 V, 0 C, the closest of the 24 points) and
+   raises LY in about 100 ns: MLP is 20/4 um, MLM 48/2 um (six times MLD),
+   MLY 0.7/0.5 um under MLG 35/0.5 um, and CLX (1.8 pF) ties LX to VREF. MSB0
+   to MSB2 charge SAF with twice MLY's current while the limiter acts. Over
+   30 mismatch samples at that point, six times MLR's current stayed 1.38 to
+   2.17 times MLP's, and 0.9 uA pushed into LY on top tripped no sample. The
+   dip and the recovery still miss the aim of well under 100 mV and about
+   10 us, and the release is unchanged. After the limiter releases, MC is
+   still short of its current until SAF settles on SA, the OTA winds VSET up
+   by about 14 mV at ss meanwhile, and VFILT carries the bandgap's response
+   to the dip (-11 to +4 mV at ss), so VREF stays outside 0.73 mV for several
+   microseconds more. Quiescent current at tt, 2.5 V, 85 C rose from 109.86
+   to 114.09 uA. The table gives ``adcstep`` before and after (dip and
+   overshoot in mV, recovery to within 0.73 mV in us).
+
+   ====== ========== ========= ================ =============== =============== ==============
+   Corner Dip before Dip after Overshoot before Overshoot after Recovery before Recovery after
+   ====== ========== ========= ================ =============== =============== ==============
+   tt     142.5      100.6     69.1             68.9            19.8            12.1
+   ss     164.6      102.2     76.2             76.0            26.1            14.9
+   ff     133.0      103.8     65.5             65.3            15.2            9.8
+   ====== ========== ========= ================ =============== =============== ==============
+
 Bandgap
 -------
 

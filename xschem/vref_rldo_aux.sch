@@ -10,25 +10,25 @@ C {devices/ipin.sym} -450 -400 0 0 {name=p3 lab=ENR}
 C {devices/ipin.sym} -450 -350 0 0 {name=p4 lab=ENRB}
 C {devices/ipin.sym} -450 -300 0 0 {name=p5 lab=VFILT}
 C {devices/iopin.sym} 3850 -250 0 1 {name=p6 lab=IB_OTA}
-C {devices/iopin.sym} 11050 -430 0 1 {name=p8 lab=VREF}
-C {devices/opin.sym} 11460 230 0 0 {name=p9 lab=VFB}
+C {devices/iopin.sym} 11850 -430 0 1 {name=p8 lab=VREF}
+C {devices/opin.sym} 12260 230 0 0 {name=p9 lab=VFB}
 C {devices/opin.sym} 4650 0 0 0 {name=p10 lab=NOD}
 C {devices/iopin.sym} 6450 200 0 0 {name=p11 lab=VSET}
-C {devices/iopin.sym} 9900 -250 0 0 {name=p12 lab=G}
+C {devices/iopin.sym} 10700 -250 0 0 {name=p12 lab=G}
 C {devices/opin.sym} 2300 150 0 0 {name=p13 lab=BN}
 C {devices/opin.sym} 3550 150 0 0 {name=p14 lab=VCAS}
-C {devices/ipin.sym} 10450 -150 0 0 {name=p15 lab=SA}
-C {devices/opin.sym} 10800 150 0 0 {name=p16 lab=SAF}
-N -500 -500 12900 -500 {lab=VRECT}
-N -500 500 12900 500 {lab=VSS}
+C {devices/ipin.sym} 11250 -150 0 0 {name=p15 lab=SA}
+C {devices/opin.sym} 11600 150 0 0 {name=p16 lab=SAF}
+N -500 -500 13700 -500 {lab=VRECT}
+N -500 500 13700 500 {lab=VSS}
 T {fold sink bias} -100 -580 0 0 0.3 0.3 {}
 T {fold cascode bias} 2550 -580 0 0 0.3 0.3 {}
 T {ota bias} 3850 -580 0 0 0.3 0.3 {}
 T {vset floor} 4950 -580 0 0 0.3 0.3 {}
 T {vset limit} 6650 -580 0 0 0.3 0.3 {}
-T {enable pull-downs} 9150 -580 0 0 0.3 0.3 {}
-T {sense filter} 10450 -580 0 0 0.3 0.3 {}
-T {feedback divider} 11050 -580 0 0 0.3 0.3 {}
+T {enable pull-downs} 9950 -580 0 0 0.3 0.3 {}
+T {sense filter} 11250 -580 0 0 0.3 0.3 {}
+T {feedback divider} 11850 -580 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -400 0 0 {name=MB1 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l2 sig_type=std_logic lab=IB_OTA}
 N 1120 -500 1120 -430 {lab=VRECT}
@@ -201,25 +201,27 @@ T {replica diode} 6935 420 0 0 0.2 0.2 {}
 N 6820 250 7180 250 {lab=LX}
 N 7180 250 7180 400 {lab=LX}
 C {devices/lab_wire.sym} 7000 250 0 0 {name=l19 sig_type=std_logic lab=LX}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7200 400 0 0 {name=MLM L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7200 400 0 0 {name=MLM L=2 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 7220 430 7220 500 {lab=VSS}
 N 7220 400 7320 400 {lab=VSS}
 N 7320 400 7320 500 {lab=VSS}
-T {2x mirror, acts once mc
-falls to a third of its current} 7335 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7200 -400 0 0 {name=MLP L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {6x mirror, trips once mc falls
+below about 45 % of its idle
+current (57 % of full load at ss)} 7335 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7200 -400 0 0 {name=MLP L=4 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 7180 -400 0 0 {name=l20 sig_type=std_logic lab=IB_OTA}
 N 7220 -500 7220 -430 {lab=VRECT}
 N 7220 -400 7320 -400 {lab=VRECT}
 N 7320 -400 7320 -500 {lab=VRECT}
 N 7220 -370 7220 370 {lab=LY}
-T {1 ua reference from the ota line} 7335 -480 0 0 0.2 0.2 {}
+T {4 to 6 ua reference from the ota
+line, so ly rises in about 100 ns} 7335 -480 0 0 0.2 0.2 {}
 N 7220 150 7620 150 {lab=LY}
 N 7620 150 7980 150 {lab=LY}
 N 7980 150 8380 150 {lab=LY}
 N 8380 150 8820 150 {lab=LY}
 C {devices/lab_wire.sym} 7400 150 0 0 {name=l21 sig_type=std_logic lab=LY}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7600 400 0 0 {name=MLY L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7600 400 0 0 {name=MLY L=0.5 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 7620 150 7620 370 {lab=LY}
 N 7580 400 7580 340 {lab=LY}
 N 7580 340 7620 340 {lab=LY}
@@ -228,15 +230,15 @@ N 7620 400 7720 400 {lab=VSS}
 N 7720 400 7720 500 {lab=VSS}
 T {small and short,
 so ly moves fast} 7735 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8400 400 0 0 {name=MLG L=0.5 W=50 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8400 400 0 0 {name=MLG L=0.5 W=35 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 8380 150 8380 400 {lab=LY}
 N 8420 370 8420 250 {lab=G}
 C {devices/lab_pin.sym} 8420 250 0 1 {name=l23 sig_type=std_logic lab=G}
 N 8420 430 8420 500 {lab=VSS}
 N 8420 400 8520 400 {lab=VSS}
 N 8520 400 8520 500 {lab=VSS}
-T {about 100 ua on the pass
-gate while mc is starved} 8535 420 0 0 0.2 0.2 {}
+T {up to about 100 ua on the pass
+gate at ss while mc is starved} 8535 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8800 400 0 0 {name=MLEN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 8780 400 0 0 {name=l24 sig_type=std_logic lab=ENRB}
 N 8820 150 8820 370 {lab=LY}
@@ -245,179 +247,221 @@ N 8820 400 8920 400 {lab=VSS}
 N 8920 400 8920 500 {lab=VSS}
 T {limit off while
 disabled} 8935 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 9300 400 0 0 {name=MSETEN L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 9280 400 0 0 {name=l25 sig_type=std_logic lab=ENRB}
-N 9320 370 9320 250 {lab=VSET}
-C {devices/lab_pin.sym} 9320 250 0 1 {name=l26 sig_type=std_logic lab=VSET}
-N 9320 430 9320 500 {lab=VSS}
-N 9320 400 9420 400 {lab=VSS}
-N 9420 400 9420 500 {lab=VSS}
-T {vset to vss while
-disabled} 9435 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 9700 -400 0 0 {name=MGEN L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 9680 -400 0 0 {name=l27 sig_type=std_logic lab=ENR}
-N 9720 -500 9720 -430 {lab=VRECT}
-N 9720 -400 9820 -400 {lab=VRECT}
-N 9820 -400 9820 -500 {lab=VRECT}
-N 9720 -370 9720 -250 {lab=G}
-N 9720 -250 9720 -220 {lab=G}
-N 9720 -250 9900 -250 {lab=G}
-T {pass gate to the rail while disabled} 9835 -480 0 0 0.2 0.2 {}
-C {devices/capa.sym} 9720 -190 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-N 9720 -160 9720 500 {lab=VSS}
-T {wire estimate} 9735 -155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 10100 400 0 0 {name=MPD L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 10080 400 0 0 {name=l28 sig_type=std_logic lab=ENRB}
-N 10120 370 10120 250 {lab=VREF}
-C {devices/lab_pin.sym} 10120 250 0 1 {name=l29 sig_type=std_logic lab=VREF}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 10100 400 0 0 {name=MSETEN L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 10080 400 0 0 {name=l25 sig_type=std_logic lab=ENRB}
+N 10120 370 10120 250 {lab=VSET}
+C {devices/lab_pin.sym} 10120 250 0 1 {name=l26 sig_type=std_logic lab=VSET}
 N 10120 430 10120 500 {lab=VSS}
 N 10120 400 10220 400 {lab=VSS}
 N 10220 400 10220 500 {lab=VSS}
+T {vset to vss while
+disabled} 10235 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 10500 -400 0 0 {name=MGEN L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 10480 -400 0 0 {name=l27 sig_type=std_logic lab=ENR}
+N 10520 -500 10520 -430 {lab=VRECT}
+N 10520 -400 10620 -400 {lab=VRECT}
+N 10620 -400 10620 -500 {lab=VRECT}
+N 10520 -370 10520 -250 {lab=G}
+N 10520 -250 10520 -220 {lab=G}
+N 10520 -250 10700 -250 {lab=G}
+T {pass gate to the rail while disabled} 10635 -480 0 0 0.2 0.2 {}
+C {devices/capa.sym} 10520 -190 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+N 10520 -160 10520 500 {lab=VSS}
+T {wire estimate} 10535 -155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 10900 400 0 0 {name=MPD L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 10880 400 0 0 {name=l28 sig_type=std_logic lab=ENRB}
+N 10920 370 10920 250 {lab=VREF}
+C {devices/lab_pin.sym} 10920 250 0 1 {name=l29 sig_type=std_logic lab=VREF}
+N 10920 430 10920 500 {lab=VSS}
+N 10920 400 11020 400 {lab=VSS}
+N 11020 400 11020 500 {lab=VSS}
 T {weak vref discharge
-while disabled} 10235 420 0 0 0.2 0.2 {}
-N 10450 -150 10600 -150 {lab=SA}
-N 10600 -150 10600 -30 {lab=SA}
-C {sky130_fd_pr/res_xhigh_po.sym} 10600 0 0 0 {name=RSA W=0.35 L=35 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 10580 0 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {adaptive sink gate filter,
-no dc current} 10615 35 0 0 0.2 0.2 {}
-N 10600 30 10600 150 {lab=SAF}
-N 10600 150 10600 200 {lab=SAF}
-N 10600 150 10800 150 {lab=SAF}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 10600 230 0 0 {name=CSA model=cap_mim_m3_1 W=70.7 L=70.7 MF=1 spiceprefix=X}
-N 10600 260 10600 500 {lab=VSS}
+while disabled} 11035 420 0 0 0.2 0.2 {}
+N 11250 -150 11400 -150 {lab=SA}
+N 11400 -150 11400 -30 {lab=SA}
+C {sky130_fd_pr/res_high_po.sym} 11400 0 0 0 {name=RSA W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 11380 0 0 0 {name=l30 sig_type=std_logic lab=VSS}
+T {adaptive sink gate filter, about
+200 k. high_po, because xhigh_po
+fell into a false operating point
+(saf near -1.3 kv) on the rail ramp} 11415 35 0 0 0.2 0.2 {}
+N 11400 30 11400 150 {lab=SAF}
+N 11400 150 11400 200 {lab=SAF}
+N 11400 150 11600 150 {lab=SAF}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 11400 230 0 0 {name=CSA model=cap_mim_m3_1 W=70.7 L=70.7 MF=1 spiceprefix=X}
+N 11400 260 11400 500 {lab=VSS}
 T {10 pf, adaptive bias only
-below the fvf crossover} 10615 265 0 0 0.2 0.2 {}
-N 11050 -430 11200 -430 {lab=VREF}
-N 11200 -430 11200 -350 {lab=VREF}
-C {sky130_fd_pr/res_high_po.sym} 11200 -320 0 0 {name=RD1 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11200 -240 0 0 {name=RD2 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11200 -160 0 0 {name=RD3 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11200 -80 0 0 {name=RD4 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11200 0 0 0 {name=RD5 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11200 80 0 0 {name=RD6 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11200 160 0 0 {name=RD7 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-N 11200 -290 11200 -270 {}
-N 11200 -210 11200 -190 {}
-N 11200 -130 11200 -110 {}
-N 11200 -50 11200 -30 {}
-N 11200 30 11200 50 {}
-N 11200 110 11200 130 {}
-N 11180 -320 11180 -240 {lab=VSS}
-N 11180 -240 11180 -160 {lab=VSS}
-N 11180 -160 11180 -80 {lab=VSS}
-N 11180 -80 11180 0 {lab=VSS}
-N 11180 0 11180 80 {lab=VSS}
-N 11180 80 11180 160 {lab=VSS}
-N 11180 160 11180 500 {lab=VSS}
-N 11200 190 11400 190 {lab=VFB}
-N 11400 190 11600 190 {lab=VFB}
-N 11400 190 11400 230 {lab=VFB}
-N 11400 230 11400 270 {lab=VFB}
-N 11400 230 11460 230 {lab=VFB}
-C {devices/capa.sym} 11400 300 0 0 {name=CW4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-N 11400 330 11400 500 {lab=VSS}
-T {wire estimate} 11415 315 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 11600 160 2 0 {name=RD8 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11600 80 2 0 {name=RD9 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11600 0 2 0 {name=RD10 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11600 -80 2 0 {name=RD11 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11600 -160 2 0 {name=RD12 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11600 -240 2 0 {name=RD13 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11600 -320 2 0 {name=RD14 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11600 -400 2 0 {name=RD15 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-N 11600 130 11600 110 {}
-N 11600 50 11600 30 {}
-N 11600 -30 11600 -50 {}
-N 11600 -110 11600 -130 {}
-N 11600 -190 11600 -210 {}
-N 11600 -270 11600 -290 {}
-N 11600 -350 11600 -370 {}
-N 11620 160 11620 80 {lab=VSS}
-N 11620 80 11620 0 {lab=VSS}
-N 11620 0 11620 -80 {lab=VSS}
-N 11620 -80 11620 -160 {lab=VSS}
-N 11620 -160 11620 -240 {lab=VSS}
-N 11620 -240 11620 -320 {lab=VSS}
-N 11620 -320 11620 -400 {lab=VSS}
-N 11620 160 11620 500 {lab=VSS}
-N 11600 -430 11850 -430 {}
-C {sky130_fd_pr/res_high_po.sym} 11850 -400 0 0 {name=RD16 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11850 -320 0 0 {name=RD17 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11850 -240 0 0 {name=RD18 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11850 -160 0 0 {name=RD19 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11850 -80 0 0 {name=RD20 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11850 0 0 0 {name=RD21 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11850 80 0 0 {name=RD22 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 11850 160 0 0 {name=RD23 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-N 11850 -370 11850 -350 {}
-N 11850 -290 11850 -270 {}
-N 11850 -210 11850 -190 {}
-N 11850 -130 11850 -110 {}
-N 11850 -50 11850 -30 {}
-N 11850 30 11850 50 {}
-N 11850 110 11850 130 {}
-N 11830 -400 11830 -320 {lab=VSS}
-N 11830 -320 11830 -240 {lab=VSS}
-N 11830 -240 11830 -160 {lab=VSS}
-N 11830 -160 11830 -80 {lab=VSS}
-N 11830 -80 11830 0 {lab=VSS}
-N 11830 0 11830 80 {lab=VSS}
-N 11830 80 11830 160 {lab=VSS}
-N 11830 160 11830 500 {lab=VSS}
-N 11850 190 12100 190 {}
-C {sky130_fd_pr/res_high_po.sym} 12100 160 2 0 {name=RD24 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12100 80 2 0 {name=RD25 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12100 0 2 0 {name=RD26 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12100 -80 2 0 {name=RD27 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12100 -160 2 0 {name=RD28 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12100 -240 2 0 {name=RD29 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12100 -320 2 0 {name=RD30 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12100 -400 2 0 {name=RD31 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-N 12100 130 12100 110 {}
-N 12100 50 12100 30 {}
-N 12100 -30 12100 -50 {}
-N 12100 -110 12100 -130 {}
-N 12100 -190 12100 -210 {}
-N 12100 -270 12100 -290 {}
-N 12100 -350 12100 -370 {}
-N 12120 160 12120 80 {lab=VSS}
-N 12120 80 12120 0 {lab=VSS}
-N 12120 0 12120 -80 {lab=VSS}
-N 12120 -80 12120 -160 {lab=VSS}
-N 12120 -160 12120 -240 {lab=VSS}
-N 12120 -240 12120 -320 {lab=VSS}
-N 12120 -320 12120 -400 {lab=VSS}
-N 12120 160 12120 500 {lab=VSS}
-N 12100 -430 12350 -430 {}
-C {sky130_fd_pr/res_high_po.sym} 12350 -400 0 0 {name=RD32 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12350 -320 0 0 {name=RD33 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12350 -240 0 0 {name=RD34 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12350 -160 0 0 {name=RD35 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12350 -80 0 0 {name=RD36 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12350 0 0 0 {name=RD37 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12350 80 0 0 {name=RD38 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12350 160 0 0 {name=RD39 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12350 240 0 0 {name=RD40 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-N 12350 -370 12350 -350 {}
-N 12350 -290 12350 -270 {}
-N 12350 -210 12350 -190 {}
-N 12350 -130 12350 -110 {}
-N 12350 -50 12350 -30 {}
-N 12350 30 12350 50 {}
-N 12350 110 12350 130 {}
-N 12350 190 12350 210 {}
-N 12350 270 12350 500 {lab=VSS}
-N 12330 -400 12330 -320 {lab=VSS}
-N 12330 -320 12330 -240 {lab=VSS}
-N 12330 -240 12330 -160 {lab=VSS}
-N 12330 -160 12330 -80 {lab=VSS}
-N 12330 -80 12330 0 {lab=VSS}
-N 12330 0 12330 80 {lab=VSS}
-N 12330 80 12330 160 {lab=VSS}
-N 12330 160 12330 240 {lab=VSS}
-N 12330 240 12330 500 {lab=VSS}
+below the fvf crossover} 11415 265 0 0 0.2 0.2 {}
+N 11850 -430 12000 -430 {lab=VREF}
+N 12000 -430 12000 -350 {lab=VREF}
+C {sky130_fd_pr/res_high_po.sym} 12000 -320 0 0 {name=RD1 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12000 -240 0 0 {name=RD2 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12000 -160 0 0 {name=RD3 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12000 -80 0 0 {name=RD4 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12000 0 0 0 {name=RD5 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12000 80 0 0 {name=RD6 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12000 160 0 0 {name=RD7 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+N 12000 -290 12000 -270 {}
+N 12000 -210 12000 -190 {}
+N 12000 -130 12000 -110 {}
+N 12000 -50 12000 -30 {}
+N 12000 30 12000 50 {}
+N 12000 110 12000 130 {}
+N 11980 -320 11980 -240 {lab=VSS}
+N 11980 -240 11980 -160 {lab=VSS}
+N 11980 -160 11980 -80 {lab=VSS}
+N 11980 -80 11980 0 {lab=VSS}
+N 11980 0 11980 80 {lab=VSS}
+N 11980 80 11980 160 {lab=VSS}
+N 11980 160 11980 500 {lab=VSS}
+N 12000 190 12200 190 {lab=VFB}
+N 12200 190 12400 190 {lab=VFB}
+N 12200 190 12200 230 {lab=VFB}
+N 12200 230 12200 270 {lab=VFB}
+N 12200 230 12260 230 {lab=VFB}
+C {devices/capa.sym} 12200 300 0 0 {name=CW4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+N 12200 330 12200 500 {lab=VSS}
+T {wire estimate} 12215 315 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 12400 160 2 0 {name=RD8 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12400 80 2 0 {name=RD9 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12400 0 2 0 {name=RD10 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12400 -80 2 0 {name=RD11 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12400 -160 2 0 {name=RD12 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12400 -240 2 0 {name=RD13 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12400 -320 2 0 {name=RD14 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12400 -400 2 0 {name=RD15 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+N 12400 130 12400 110 {}
+N 12400 50 12400 30 {}
+N 12400 -30 12400 -50 {}
+N 12400 -110 12400 -130 {}
+N 12400 -190 12400 -210 {}
+N 12400 -270 12400 -290 {}
+N 12400 -350 12400 -370 {}
+N 12420 160 12420 80 {lab=VSS}
+N 12420 80 12420 0 {lab=VSS}
+N 12420 0 12420 -80 {lab=VSS}
+N 12420 -80 12420 -160 {lab=VSS}
+N 12420 -160 12420 -240 {lab=VSS}
+N 12420 -240 12420 -320 {lab=VSS}
+N 12420 -320 12420 -400 {lab=VSS}
+N 12420 160 12420 500 {lab=VSS}
+N 12400 -430 12650 -430 {}
+C {sky130_fd_pr/res_high_po.sym} 12650 -400 0 0 {name=RD16 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12650 -320 0 0 {name=RD17 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12650 -240 0 0 {name=RD18 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12650 -160 0 0 {name=RD19 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12650 -80 0 0 {name=RD20 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12650 0 0 0 {name=RD21 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12650 80 0 0 {name=RD22 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12650 160 0 0 {name=RD23 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+N 12650 -370 12650 -350 {}
+N 12650 -290 12650 -270 {}
+N 12650 -210 12650 -190 {}
+N 12650 -130 12650 -110 {}
+N 12650 -50 12650 -30 {}
+N 12650 30 12650 50 {}
+N 12650 110 12650 130 {}
+N 12630 -400 12630 -320 {lab=VSS}
+N 12630 -320 12630 -240 {lab=VSS}
+N 12630 -240 12630 -160 {lab=VSS}
+N 12630 -160 12630 -80 {lab=VSS}
+N 12630 -80 12630 0 {lab=VSS}
+N 12630 0 12630 80 {lab=VSS}
+N 12630 80 12630 160 {lab=VSS}
+N 12630 160 12630 500 {lab=VSS}
+N 12650 190 12900 190 {}
+C {sky130_fd_pr/res_high_po.sym} 12900 160 2 0 {name=RD24 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12900 80 2 0 {name=RD25 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12900 0 2 0 {name=RD26 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12900 -80 2 0 {name=RD27 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12900 -160 2 0 {name=RD28 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12900 -240 2 0 {name=RD29 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12900 -320 2 0 {name=RD30 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 12900 -400 2 0 {name=RD31 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+N 12900 130 12900 110 {}
+N 12900 50 12900 30 {}
+N 12900 -30 12900 -50 {}
+N 12900 -110 12900 -130 {}
+N 12900 -190 12900 -210 {}
+N 12900 -270 12900 -290 {}
+N 12900 -350 12900 -370 {}
+N 12920 160 12920 80 {lab=VSS}
+N 12920 80 12920 0 {lab=VSS}
+N 12920 0 12920 -80 {lab=VSS}
+N 12920 -80 12920 -160 {lab=VSS}
+N 12920 -160 12920 -240 {lab=VSS}
+N 12920 -240 12920 -320 {lab=VSS}
+N 12920 -320 12920 -400 {lab=VSS}
+N 12920 160 12920 500 {lab=VSS}
+N 12900 -430 13150 -430 {}
+C {sky130_fd_pr/res_high_po.sym} 13150 -400 0 0 {name=RD32 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 13150 -320 0 0 {name=RD33 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 13150 -240 0 0 {name=RD34 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 13150 -160 0 0 {name=RD35 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 13150 -80 0 0 {name=RD36 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 13150 0 0 0 {name=RD37 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 13150 80 0 0 {name=RD38 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 13150 160 0 0 {name=RD39 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 13150 240 0 0 {name=RD40 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+N 13150 -370 13150 -350 {}
+N 13150 -290 13150 -270 {}
+N 13150 -210 13150 -190 {}
+N 13150 -130 13150 -110 {}
+N 13150 -50 13150 -30 {}
+N 13150 30 13150 50 {}
+N 13150 110 13150 130 {}
+N 13150 190 13150 210 {}
+N 13150 270 13150 500 {lab=VSS}
+N 13130 -400 13130 -320 {lab=VSS}
+N 13130 -320 13130 -240 {lab=VSS}
+N 13130 -240 13130 -160 {lab=VSS}
+N 13130 -160 13130 -80 {lab=VSS}
+N 13130 -80 13130 0 {lab=VSS}
+N 13130 0 13130 80 {lab=VSS}
+N 13130 80 13130 160 {lab=VSS}
+N 13130 160 13130 240 {lab=VSS}
+N 13130 240 13130 500 {lab=VSS}
 T {40 equal units, 560 k
 in all, vfb tapped 7 down,
 so vref = 40/33 of vfilt
-(1.212 x)} 12560 -300 0 0 0.2 0.2 {}
+(1.212 x)} 13360 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6620 100 0 0 {name=CLX model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 6620 70 0 0 {name=l41 sig_type=std_logic lab=VREF}
+N 6620 130 6620 150 {lab=LX}
+N 6620 150 6820 150 {lab=LX}
+T {1.8 pf, lx follows a fast vref
+drop instead of waiting on mld} 6640 165 0 0 0.2 0.2 {}
+T {sense boost} 9150 -580 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 9300 -250 0 0 {name=MSB1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 9320 -280 9320 -340 {lab=VREF}
+N 9320 -250 9420 -250 {lab=VREF}
+N 9420 -250 9420 -340 {lab=VREF}
+N 9320 -340 9420 -340 {lab=VREF}
+C {devices/lab_pin.sym} 9320 -340 0 0 {name=l42 sig_type=std_logic lab=VREF}
+N 9280 -250 9280 -190 {lab=SBD}
+N 9280 -190 9320 -190 {lab=SBD}
+N 9320 -220 9320 370 {lab=SBD}
+T {from vref, so no rail
+ripple couples into saf} 9435 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 9300 400 0 0 {name=MSB0 L=0.6 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 9280 400 0 0 {name=l43 sig_type=std_logic lab=LY}
+N 9320 430 9320 500 {lab=VSS}
+N 9320 400 9420 400 {lab=VSS}
+N 9420 400 9420 500 {lab=VSS}
+T {half of mly, off
+while ly is low} 9435 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 9700 -250 0 0 {name=MSB2 L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 9720 -280 9720 -340 {lab=VREF}
+N 9720 -250 9820 -250 {lab=VREF}
+N 9820 -250 9820 -340 {lab=VREF}
+N 9720 -340 9820 -340 {lab=VREF}
+C {devices/lab_pin.sym} 9720 -340 0 0 {name=l44 sig_type=std_logic lab=VREF}
+N 9320 -100 9680 -100 {lab=SBD}
+N 9680 -100 9680 -250 {lab=SBD}
+C {devices/lab_wire.sym} 9500 -100 0 0 {name=l45 sig_type=std_logic lab=SBD}
+N 9720 -220 9720 150 {lab=SAF}
+C {devices/lab_pin.sym} 9720 150 0 1 {name=l46 sig_type=std_logic lab=SAF}
+T {4x, charges saf with twice the
+limiter's current, so the adaptive
+sink takes over from mlg within
+about a microsecond} 9735 -200 0 0 0.2 0.2 {}
