@@ -32,6 +32,12 @@ let on_upper = loaded + band
 let on_lower = loaded - band
 let off_upper = unloaded + band
 let off_lower = unloaded - band
+* a monotonic return crosses the band on one side only, so each crossing
+* starts at its edge and a measure that finds nothing keeps that value
+let on_rise = 5u
+let on_fall = 5u
+let off_fall = 45u
+let off_rise = 45u
 meas tran on_rise when v(vref)=on_lower rise=last from=5u to=45u
 meas tran on_fall when v(vref)=on_upper fall=last from=5u to=45u
 meas tran off_fall when v(vref)=off_upper fall=last from=45u to=85u
