@@ -9,8 +9,10 @@ vsrc src 0 {vdd}
 badc vref 0 i = {iload} * max(min(v(vref) / 1.4, 1), 0)
 
 * neighbour steps with 1 ns edges and holds each level for 30 us, well past
-* the bias filters and the outer loop
-ineighbour vrect 0 pwl(0 0.4m 5u 0.4m 5.001u 20m 35u 20m 35.001u 0.4m)
+* the bias filters and the outer loop. The step waits 15 us, because VREF
+* can start from source stepping about 0.1 mV off and takes about 5 us to
+* settle
+ineighbour vrect 0 pwl(0 0.4m 15u 0.4m 15.001u 20m 45u 20m 45.001u 0.4m)
 
 .control
 * when plain iteration fails, step the sources and then let the fallback run
@@ -18,17 +20,17 @@ ineighbour vrect 0 pwl(0 0.4m 5u 0.4m 5.001u 20m 35u 20m 35.001u 0.4m)
 * the filter's res_xhigh_po so far that its voltage coefficient overflows
 optran 1 0 1 100n 150u 0
 save v(vref) v(vrect)
-tran 1n 65u 0 20n
-meas tran vref_start avg v(vref) from=3u to=5u
-meas tran vref_high max v(vref) from=1u to=65u
-meas tran vref_low min v(vref) from=1u to=65u
-meas tran rail_low min v(vrect) from=1u to=65u
+tran 1n 75u 0 20n
+meas tran vref_start avg v(vref) from=13u to=15u
+meas tran vref_high max v(vref) from=11u to=75u
+meas tran vref_low min v(vref) from=11u to=75u
+meas tran rail_low min v(vrect) from=11u to=75u
 let pp = (vref_high - vref_low) * 1000
 let dip = (vref_start - vref_low) * 1000
 * the operating point may come from the fallback's transient, so VREF must
 * hold still before the step, within a tenth of the 0.9 mV limit
-meas tran vref_early find v(vref) at=1u
-meas tran vref_late find v(vref) at=5u
+meas tran vref_early find v(vref) at=11u
+meas tran vref_late find v(vref) at=15u
 let op_drift = abs(vref_late - vref_early) * 1000
 echo "op_drift_mv = $&op_drift"
 let good = (abs(vref_start / 1.5 - 1) lt 0.03) & (op_drift lt 0.09)

@@ -197,20 +197,25 @@ is listed in ``signoff/pending``.
      - The fold sink, its cascode and the floor take their diode currents
        from the OTA's unfiltered line, each through one RC of its own. The
        bias cell's filtered FVF line lost its last load and is removed. The
-       bandgap still overshoots while it starts (``vbg_overshoot_pct`` up to
-       35 % at ss, 2.5 V, 0 C, no load), which the filter smooths but which
-       misses the 1 % aimed at, and is listed.
+       bandgap now starts with a current-limited kick, its load mirror held
+       at its bias while the kick runs and its output gate coupled to VREF,
+       so VBG no longer follows VREF up. Its overshoot fell from up to
+       32.6 % to 0.44 to 1.37 % (``vbg_overshoot_pct``), still over the 1 %
+       aimed at at six of the 24 points, and is listed after six recorded
+       attempts.
      - ``settling`` at every corner and load; ``system`` printing
        ``floor_delay_us``, ``floor_v`` and ``vbg_overshoot_pct``
    * - F3
      - The floor put VREF between 1.19 V (ss) and 1.50 V (ff).
      - medium
-     - The floor's current comes from the OTA line. With the bandgap held off
-       it holds VREF at 1.32 to 1.43 V over the main corners. In the chain,
-       with the 1.5 mA ADC load, VREF reaches 1.25 V 2.9 to 9.7 us after
-       the bias core and sits at 1.26 to 1.32 V before the bandgap takes over,
-       and at 2.5 V without load the floor overshoots during the ramp; both
-       are listed.
+     - The floor's current comes from the OTA line, and the limiter, which
+       now trips at about 43 % of MC's idle current, lifts VREF onto it. In
+       the chain VREF reaches 1.25 V 1.6 to 4.0 us after the bias core and
+       sits at 1.27 to 1.43 V before the bandgap takes over. Three points at
+       ff and 1.9 V stay under 1.30 V and three take over 3 us, so the floor
+       is listed after four recorded attempts. A floor regulated from VREF
+       would need VSET held by the OTA against a start-up reference, which
+       was not built.
      - ``system`` printing ``floor_delay_us`` and ``floor_v`` at every
        corner and load
    * - F4
@@ -271,12 +276,15 @@ is listed in ``signoff/pending``.
        0.81 V for 12 to 29 us, and switching it off overshot by up to
        131 mV.
      - high
-     - The limiter is the slew path for the dip: it pulls the pass gate with
-       about 100 uA once MC falls to a third of its current. The dip is now
-       141 to 177 mV with 15 to 26 us of recovery, and the overshoot 68 to
-       79 mV (extracted core); neither reaches the aim of well under 100 mV and 10 us, and
-       both are listed. A pull-up on the pass gate and a shunt on VREF were
-       tried and removed (``doc/failures.rst``).
+     - The limiter is the slew path for the dip. It trips within about
+       100 ns once MC falls to about 43 % of its idle current, pulls the
+       pass gate with about 95 uA, and hands the load to the adaptive sink by
+       charging the sense filter. The dip is now 101 to 104 mV with 11 to
+       14 us of recovery, and the overshoot 65 to 76 mV (extracted core,
+       ``make extra`` at 5b4f381). Neither reaches the aim of well under
+       100 mV and about 10 us, and both are listed after nine recorded
+       attempts, among them a pull-up on the pass gate and a shunt on VREF
+       (``doc/failures.rst``).
      - ``adcstep`` of ``benches/extra.toml`` at every corner
    * - C1
      - With VDIG late, ENR rising on a 2.5 V rail at 85 C and no load, VREF

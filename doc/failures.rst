@@ -592,6 +592,16 @@ Instance parameters with spaces
    which broke a whitespace split of instance lines, so the probe found no
    gate on VSET. Instance lines are split with quoted values kept whole.
 
+Load-step bench refused a settled point
+   After the bandgap and limiter changes the sign-off run voided
+   ``load_step`` at ss, 1.9 V, 85 C, 1.5 mA: the operating point came from
+   source stepping with VREF 0.11 mV off, and VREF took about 5 us to
+   settle, so it moved 0.11 mV between 1 and 5 us against the bench's
+   0.09 mV. The neighbour now steps at 15 us, the bench checks VREF between
+   11 and 15 us and takes the peak-to-peak from 11 us. That point gives
+   0.777 mV with 0.004 mV of drift, and the 24 points give 0.254 to
+   0.805 mV.
+
 Operating point only through the transient fallback
    At ss, gmin and source stepping fail on a singular matrix at the
    bandgap's 8x emitter, and ngspice keeps the state where its transient

@@ -178,9 +178,16 @@ MD at 0.97 of its size feeds the fold sink, so MC keeps most of its current
 at full load while that positive feedback stays 3 % under a loop gain of 1.
 MC sits in its own n-well tied to VREF. The fold sink, its cascode and the
 VSET floor take their current from the OTA's bias line through one RC filter
-each, so the fold works as soon as the bias core starts. While MC carries
-less than about a third of its current, the limiter pulls the pass gate down
-with about 100 uA, which is the start-up and slew path of the pass device.
+each, so the fold works as soon as the bias core starts. The limiter is the
+start-up and slew path of the pass device. A 1:25 replica of MC, mirrored
+six times against a reference from the OTA line, trips it when MC falls to
+about 43 % of its idle current, and a 1.8 pF capacitor from VREF to the
+replica's diode makes it trip within about 100 ns of a fast drop. It then
+pulls the pass gate down with about 95 uA, and a mirror of its drive,
+supplied from VREF, charges the sense filter with twice that drive's
+current, so that the adaptive sink takes the load over when the limiter
+releases. The sense filter's resistor is res_high_po, because res_xhigh_po
+gave a false operating point with that mirror on its node.
 The bandgap's zero-TC output is 1.2370 V at tt and 27 C, and the divider
 (7 over 33 equal units) sets VREF to 1.2121 times VFILT.
 
@@ -207,23 +214,23 @@ finished there.
 ## Rejection by band
 
 `signoff sim benches/extra.toml bands --corner tt --at iload=1.5m` (`make
-extra`, 2026-12-22, commit 2ebcebe, extracted RLDO core, tt, 2.2 V, 27 C,
+extra`, 2026-12-22, commit 5b4f381, extracted RLDO core, tt, 2.2 V, 27 C,
 1.5 mA) takes the outer loop out by holding VSET with 1 F, and then the
 FVF loop as well by holding the pass gate to the rail. The rail-to-VREF
 rejection in dB:
 
 | Frequency | Whole chain | VSET held | VSET and pass gate held |
 |---|---|---|---|
-| 1 kHz | 68.1 | 39.6 | 21.2 |
-| 10 kHz | 52.8 | 39.6 | 21.4 |
-| 30 kHz | 43.4 | 39.3 | 22.2 |
-| 100 kHz | 37.9 | 38.4 | 27.1 |
-| 300 kHz | 38.6 | 37.9 | 35.5 |
-| 1 MHz | 37.2 | 38.5 | 45.8 |
-| 3 MHz | 40.4 | 40.5 | 54.4 |
-| 13.56 MHz | 47.1 | 47.0 | 59.7 |
-| 30 MHz | 53.0 | 52.9 | 60.3 |
-| 100 MHz | 59.8 | 59.8 | 60.5 |
+| 1 kHz | 67.8 | 39.6 | 21.2 |
+| 10 kHz | 52.3 | 39.6 | 21.4 |
+| 30 kHz | 43.6 | 39.3 | 22.2 |
+| 100 kHz | 37.8 | 38.3 | 27.1 |
+| 300 kHz | 38.6 | 37.7 | 35.5 |
+| 1 MHz | 37.2 | 38.6 | 45.8 |
+| 3 MHz | 40.5 | 40.6 | 54.3 |
+| 13.56 MHz | 47.1 | 47.1 | 59.7 |
+| 30 MHz | 53.0 | 53.0 | 60.3 |
+| 100 MHz | 59.8 | 59.8 | 60.4 |
 
 The outer loop sets the rejection below about 30 kHz. From there to about
 300 kHz the FVF loop absorbs the current that the rail pushes through MP
@@ -238,35 +245,40 @@ set the load step.
 ## ADC load switched on and off
 
 `signoff sim benches/extra.toml adcstep` at each corner (`make extra`,
-2026-12-22, commit 2ebcebe, extracted RLDO core) switches the ADC's 1.5 mA
+2026-12-22, commit 5b4f381, extracted RLDO core) switches the ADC's 1.5 mA
 onto VREF with a 1 ns edge, holds it 40 us and switches it off, with the
 neighbour at 20 mA. Recovery is the time until VREF stays within 0.73 mV
 (half an LSB) of its settled value.
 
 | Corner | Dip | Recovery | Overshoot | Recovery |
 |---|---|---|---|---|
-| tt, 2.2 V, 27 C | 143 mV | 19.8 us | 69.1 mV | 10.9 us |
-| ss, 1.9 V, 0 C | 165 mV | 26.1 us | 76.2 mV | 14.5 us |
-| ff, 2.5 V, 85 C | 133 mV | 15.2 us | 65.5 mV | 8.3 us |
+| tt, 2.2 V, 27 C | 100.6 mV | 12.8 us | 68.9 mV | 8.7 us |
+| ss, 1.9 V, 0 C | 102.2 mV | 14.3 us | 76.0 mV | 10.8 us |
+| ff, 2.5 V, 85 C | 103.8 mV | 11.1 us | 65.3 mV | 7.0 us |
 
-The dip is held by the limiter, which pulls the pass gate once MC falls to
-about a third of its current, and the slow part of the recovery is the
-filtered sense copy catching up. The overshoot is over in about 150 ns, as
+The dip is held by the limiter, which trips within about 100 ns and pulls
+the pass gate with about 95 uA. After it releases, MC stays short of its
+current until the sense filter has settled, the OTA winds VSET up by about
+14 mV at ss meanwhile, and VFILT carries the bandgap's response to the dip,
+which together set the recovery. The overshoot is over in about 150 ns, as
 1.5 mA charges 2.5 nF at 0.6 V/us, before the pass gate can rise. Neither
-reaches the aim of well under 100 mV and about 10 us, and both are listed
-in `signoff/pending`.
+reaches the aim of well under 100 mV and about 10 us. Both stay listed in
+`signoff/pending` after the recorded attempts in `doc/failures.rst`.
 
 ## Start-up
 
-The `system` bench of the sign-off run above prints the start-up
-figures. With no ADC load, VREF reaches 1.25 V 1.9 to 3.8 us after the bias
-core starts. With the 1.5 mA load it takes 3.4 to 10.1 us and VREF sits at
-1.25 to 1.32 V until the bandgap takes over, because the limiter's pull on
-the pass gate is kept at about 100 uA to hold the peak after a late VDIG.
-The bandgap overshoots while it starts on the floor, VBG by 1.4 to 32.6 %
-(worst at ss, 2.5 V, 0 C, no load), which the filter and the outer loop
-absorb: settling stays at 0.37 % or less. Both are listed in
-`signoff/pending`.
+The `system` bench of the sign-off run above prints the start-up figures.
+VREF reaches 1.25 V 1.6 to 4.0 us after the bias core starts and sits at
+1.27 to 1.43 V until the bandgap takes over. Three points at ff and 1.9 V
+sit under 1.30 V, and three with the 1.5 mA load take 3.0 to 4.0 us. The
+bandgap starts on that floor with a current-limited kick, its load mirror
+held at its bias while the kick runs and its output gate coupled to VREF,
+so VBG no longer follows VREF up while it ramps. VBG overshoots by 0.44 to
+1.37 % (worst at ff, 2.5 V, 0 C, no load), when VREF turns upward near its
+floor faster than the bandgap loop can follow. Settling stays at 0.13 % or
+less. The floor and the overshoot miss the aims of 1.30 to 1.45 V within
+about 3 us and of at most 1 %, and are listed in `signoff/pending` after
+the recorded attempts.
 
 ## Crossings of the ranges
 
