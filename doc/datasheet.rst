@@ -91,17 +91,16 @@ TPAD load in test                         1 Gohm and 50 pF
 The bandgap, the filter, the decoupling's gate units and the ADC's
 reference input are 1.8 V devices supplied from VREF, so VREF must stay
 below 1.8 V in every mode. The highest VREF in any start-up case of the
-sign-off run below is 1.689 V (ss, 2.5 V, 85 C, 1 us rail ramp, from
-``vmax_1v8_v`` of the ``ramps`` bench), and 1.691 V when that point is
-rerun with 5 ns steps.
+sign-off run below is 1.623 V (ss, 2.5 V, 85 C, 1 ms rail ramp with an
+EN pulse and late VDIG, from ``vmax_1v8_v`` of the ``ramps`` bench).
 Every device that can see more than 1.8 V in any state, EN low included,
 is a g5v0d10v5 device. VDIG must not exceed 1.95 V.
 
 Electrical characteristics
 --------------------------
 
-The figures come from ``bash .ci/run`` on a clean clone of commit c5c6d01
-(2026-12-22, 8 cores, empty HOME), which runs ``signoff run`` on both
+The figures come from ``bash .ci/run`` on a clean clone of commit b95fdc3
+(2026-12-23, 8 cores, empty HOME), which runs ``signoff run`` on both
 configurations. Each transistor row runs the tt models, the ss models with
 high resistance and capacitance and the ff models with low resistance and
 capacitance, each at the rail's 1.9 and 2.5 V, at 0 and 85 C and with
@@ -121,32 +120,32 @@ fell.
      - Source
    * - rail-to-VREF rejection at 13.56 MHz (``psr``, AC)
      - at least 40 dB
-     - 45.53 dB
+     - 45.56 dB
      - ff, 1.9 V, 0 C, 1.5 mA
      - transistors
    * - rejection at 13.56 MHz of the RLDO alone (``rldo_psr``)
      - at least 40 dB
-     - 45.56 dB
+     - 45.59 dB
      - ff, 1.9 V, 0 C, 1.5 mA
      - transistors
    * - whole circuit with ripple and ADC load, 13.56 MHz rejection, tt
      - at least 40 dB
-     - 46.03 dB
+     - 46.07 dB
      - tt, 1.9 V, 0 C, 1.5 mA
      - transistors
    * - the same at every corner
      - at least 40 dB
-     - 45.62 dB
+     - 45.66 dB
      - ff, 1.9 V, 0 C, 1.5 mA
      - transistors
    * - VREF disturbance from the neighbour's 0.4 to 20 mA step
      - at most 0.9 mV pk-pk
-     - 0.800 mV
+     - 0.805 mV
      - ss, 1.9 V, 0 C, 1.5 mA
      - transistors
    * - untrimmed VREF, mean plus or minus 3 sigma of 30 seeded samples
      - 1.455 to 1.545 V
-     - 1.4751 to 1.5306 V
+     - 1.4753 to 1.5302 V
      - ff, 2.5 V, 85 C (high end)
      - transistors
    * - VREF drift, 0 to 85 C, box method
@@ -156,7 +155,7 @@ fell.
      - transistors
    * - VREF error from its final value 30 us after a 10 us rail ramp
      - at most 1 %
-     - 0.364 %
+     - 0.129 %
      - ss, 1.9 V, 0 C, 1.5 mA
      - transistors
    * - VREF after 1 us and 1 ms rail ramps, EN-low pulse, late VDIG
@@ -166,7 +165,7 @@ fell.
      - transistors
    * - quiescent current, rail and VDIG, test mode off, ADC load excluded
      - at most 120 uA, tt
-     - 109.9 uA
+     - 114.1 uA
      - tt, 2.5 V, 85 C
      - transistors
    * - bandgap voltage at TPAD against the internal node, 1 Gohm and 50 pF
@@ -176,37 +175,37 @@ fell.
      - transistors
    * - phase margin, bandgap amplifier, test mode idle and VBG
      - at least 45 deg
-     - 88.9 deg
-     - tt, 1.9 V, 85 C, 1.5 mA, idle
+     - 74.4 deg
+     - ff, 2.5 V, 85 C, 1.5 mA, idle
      - transistors
    * - phase margin, RLDO outer loop
      - at least 45 deg
-     - 71.5 deg
-     - ff, 1.9 V, 85 C, no load
+     - 76.7 deg
+     - ff, 2.5 V, 0 C, no load
      - transistors
    * - phase margin, FVF local loop
      - at least 45 deg
-     - 53.2 deg
+     - 53.8 deg
      - ff, 2.5 V, 0 C, no load
      - transistors
    * - model against transistors, 13.56 MHz rejection
      - at most 3 dB, tt
-     - 0.056 dB
+     - 0.049 dB
      - tt, 2.2 V, 27 C, 1.5 mA
      - model, transistors
    * - worst VREF error at the bit decisions of a 10 ms record
      - at most 0.5 LSB
-     - 0.455 LSB
+     - 0.456 LSB
      - ss, 1.9 V, 0 C
      - model
    * - rejection at 10 kHz (stretch)
      - at least 60 dB
-     - 47.5 dB, missed
+     - 47.1 dB, missed
      - ss, 1.9 V, 0 C, 1.5 mA
      - transistors
    * - VREF disturbance from a 1 V step on the idle TPAD (stretch)
      - at most 0.5 mV
-     - 0.005 mV
+     - 0.019 mV
      - ss, 1.9 V, 0 C
      - transistors
 
@@ -239,33 +238,33 @@ Figures with no row, from the same run:
      - Range
      - Bench
    * - VREF floor delay after the bias core starts, 1.5 mA
-     - 3.4 to 10.1 us
+     - 2.1 to 4.0 us
      - ``system``
    * - VREF floor before the bandgap takes over, 1.5 mA
-     - 1.25 to 1.32 V
+     - 1.29 to 1.36 V
      - ``system``
    * - VBG overshoot while the bandgap starts
-     - 1.4 to 32.6 %
+     - 0.44 to 1.37 %
      - ``system``
    * - 13.56 MHz current of the fold sink's bias line
-     - at most 0.14 uA pk-pk
+     - at most 0.15 uA pk-pk
      - ``psr``
    * - MC's VSD over its saturation voltage
      - at least 0.75 V
      - ``psr``
    * - FVF loop crossover and gain at DC
-     - 0.40 to 0.85 MHz, 21 to 23 dB
+     - 0.40 to 0.84 MHz, 21 to 23 dB
      - ``loop``
    * - bandgap dip when VBG mode connects the pad
-     - at most 48 mV
+     - at most 66 mV
      - ``testpad``
    * - select voltage while the controller starts unreset
      - at most 0.1 mV
      - ``ramps``
 
 The floor and the overshoot miss the aims of the design (a floor within
-about 3 us between 1.30 and 1.45 V, at most 1 % of overshoot) and are
-listed as open items. The settling row absorbs both.
+about 3 us between 1.30 and 1.45 V, at most 1 % of overshoot) at some
+points and are listed as open items. The settling row absorbs both.
 
 Noise
 -----
@@ -371,7 +370,7 @@ ADC load
 Start-up
    With EN high, VREF is within 1 % of its final value 30 us after the end
    of a 10 us rail ramp at every corner, and at ss, 1.9 V, 0 C with 1.5 mA
-   it stays within half an LSB from 48 us after the ramp began (start-up
+   it stays within half an LSB from 45 us after the ramp began (start-up
    curve below). VDIG may arrive before or after VRECT. Conversions should
    start no earlier than 50 us after the rail begins to rise.
 
@@ -410,13 +409,13 @@ of 1 uA. A step that fails stops the test.
      - VRECT plus VDIG current
      - 200 us
      - 70 to 119 uA
-     - 83.9 to 109.9 uA (tt, 1.9 to 2.5 V, 0 to 85 C)
+     - 87.1 to 114.1 uA (tt, 1.9 to 2.5 V, 0 to 85 C)
    * - 3
      - frame A5 2D, then 3 SCK edges
      - TPAD (VREF)
      - 150 us
      - 1.4555 to 1.5445 V
-     - 1.4751 to 1.5306 V (mean and 3 sigma, every corner)
+     - 1.4753 to 1.5302 V (mean and 3 sigma, every corner)
    * - 4
      - frame A5 1E, then 3 SCK edges
      - TPAD (VBG)
@@ -427,8 +426,8 @@ of 1 uA. A step that fails stops the test.
      - readings of steps 3 and 4
      - VREF over VBG
      - none
-     - 1.2067 to 1.2191
-     - 1.2087 to 1.2171 (mean and 3 sigma, every corner)
+     - 1.2066 to 1.2190
+     - 1.2086 to 1.2170 (mean and 3 sigma, every corner)
    * - 6
      - frame A5 3C, then 3 SCK edges
      - TPAD

@@ -37,7 +37,7 @@ procedure, is `doc/datasheet.rst`.
 
 The table below is copied from `build/signoff/zarin_vref/spec/table.md` of
 `bash .ci/run` (which runs `make test`, and so `signoff run` on both
-configurations) on a clean clone of commit c5c6d01 on 2026-12-22, on 8
+configurations) on a clean clone of commit b95fdc3 on 2026-12-23, on 8
 cores, with an empty HOME. `signoff/zarin_vref.toml` ended SIGNOFF PASS and
 `signoff/vref_rldo.toml` SIGNOFF OPEN, on the one row listed in
 `signoff/pending` below. The RLDO core is simulated as its extraction
@@ -47,53 +47,52 @@ The corners are tt, ss and ff over 1.9 and 2.5 V, 0 and 85 C and both ADC
 loads. The three planted faults were caught: R3 of the bandgap core drawn
 5 % short by the drift row, three of the five decoupling units left out by
 the reference-error row, and a one-period break-before-make wait by the
-logic bench. The whole CI run took 34 minutes, of which the specification
-part took 29 and the faults 4, with `make sim` sharing the machine for its
-first 4 minutes. Most of the time goes to the start-up runs that carry the
+logic bench. The whole CI run took 46 minutes, of which the specification
+part took 38 and the faults 7, with `make sim` in another clone sharing the
+machine for about 5 minutes. That is longer than the 34 to 36 minutes of
+the runs before the bandgap and limiter changes and misses the aim of
+about 30 minutes. Most of the time goes to the start-up runs that carry the
 controller's gates, the 360 accuracy samples, the whole-chain start-up
-runs with ripple and the test-pad runs. The same table came out of two
-earlier full runs of `make test` on clean clones, at 4299711 (alone on the
-machine, 51 and 8 minutes, before the whole-chain bench was made faster)
-and at 2ebcebe (45 and 6 minutes, while `make curves`, `make extra` and
-`make crossings` shared the machine for the first 35 minutes).
+runs with ripple and the test-pad runs. The run before it, on 5b4f381,
+which differs only in the load-step bench, gave the same table except that
+it voided one load-step point, whose operating point had not settled
+(`doc/failures.rst`, "Load-step bench refused a settled point").
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| rail to VREF rejection at 13.56 MHz, extracted RLDO | at least 40 | 45.526 | dB | ff iload=1.5m temp=0 vdd=1.9 | 45.526 | 60.62 | met on the schematic |
-| VREF disturbance from the 0.4 to 20 mA digital step, extracted RLDO | at most 0.9 | 0.8 | mV | ss iload=1.5m temp=0 vdd=1.9 | 0.245 | 0.8 | met on the schematic |
-| untrimmed VREF at mean plus or minus 3 sigma of fixed-seed mismatch | at least 1.455, at most 1.545 | 1.5306 | V | ff temp=85 vdd=2.5, 3sigma of 30 samples | 1.4751 | 1.5306 | met on the schematic |
+| rail to VREF rejection at 13.56 MHz, extracted RLDO | at least 40 | 45.561 | dB | ff iload=1.5m temp=0 vdd=1.9 | 45.561 | 60.552 | met on the schematic |
+| VREF disturbance from the 0.4 to 20 mA digital step, extracted RLDO | at most 0.9 | 0.805 | mV | ss iload=1.5m temp=0 vdd=1.9 | 0.254 | 0.805 | met on the schematic |
+| untrimmed VREF at mean plus or minus 3 sigma of fixed-seed mismatch | at least 1.455, at most 1.545 | 1.5302 | V | ff temp=85 vdd=2.5, 3sigma of 30 samples | 1.4753 | 1.5302 | met on the schematic |
 | VREF drift over 0 to 85 C, box method | at most 60 | 31.271 | ppm/C | ff iload=0 vdd=2.5 | 20.413 | 31.271 | met on the schematic |
-| VREF error from its final value 30 us after a 10 us rail ramp | at most 1 | 0.36426 | % | ss iload=1.5m temp=0 vdd=1.9 | 0.00066541 | 0.36426 | met on the schematic |
-| rail and VDIG current, test mode off, ADC load excluded | at most 120 | 109.86 | uA | tt temp=85 vdd=2.5 | 83.924 | 109.86 | met on the schematic |
+| VREF error from its final value 30 us after a 10 us rail ramp | at most 1 | 0.12932 | % | ss iload=1.5m temp=0 vdd=1.9 | 6.6719e-05 | 0.12932 | met on the schematic |
+| rail and VDIG current, test mode off, ADC load excluded | at most 120 | 114.09 | uA | tt temp=85 vdd=2.5 | 87.086 | 114.09 | met on the schematic |
 | bandgap voltage at the test pad against the internal node, into 1 Gohm and 50 pF, pad precharged to 0 or 1.5 V | at most 1 | 0.402 | mV | ss temp=85 vdd=1.9 vpad0=0 | 0.262 | 0.402 | met on the schematic |
-| whole circuit with ripple and ADC load, 13.56 MHz rejection, typical corner | at least 40 | 46.031 | dB | tt iload=1.5m temp=0 vdd=1.9 | 46.031 | 60.295 | met on the schematic |
-| whole circuit with ripple and ADC load, 13.56 MHz rejection, every corner | at least 40 | 45.623 | dB | ff iload=1.5m temp=0 vdd=1.9 | 45.623 | 60.652 | met on the schematic |
-| phase margin of the bandgap amplifier loop, test mode idle and VBG with the pad load | at least 45 | 88.92 | deg | tt iload=1.5m temp=85 tmode=0 vdd=1.9 | 88.92 | 91.02 | met on the schematic |
-| phase margin of the RLDO outer loop through the OTA | at least 45 | 71.45 | deg | ff iload=0 temp=85 vdd=1.9 | 71.45 | 76.45 | met on the schematic |
-| phase margin of the flipped-voltage-follower local loop | at least 45 | 53.22 | deg | ff iload=0 temp=0 vdd=2.5 | 53.22 | 84.24 | met on the schematic |
+| whole circuit with ripple and ADC load, 13.56 MHz rejection, typical corner | at least 40 | 46.066 | dB | tt iload=1.5m temp=0 vdd=1.9 | 46.066 | 60.298 | met on the schematic |
+| whole circuit with ripple and ADC load, 13.56 MHz rejection, every corner | at least 40 | 45.657 | dB | ff iload=1.5m temp=0 vdd=1.9 | 45.657 | 60.655 | met on the schematic |
+| phase margin of the bandgap amplifier loop, test mode idle and VBG with the pad load | at least 45 | 74.41 | deg | ff iload=1.5m temp=85 tmode=0 vdd=2.5 | 74.41 | 76.56 | met on the schematic |
+| phase margin of the RLDO outer loop through the OTA | at least 45 | 76.7 | deg | ff iload=0 temp=0 vdd=2.5 | 76.7 | 81.72 | met on the schematic |
+| phase margin of the flipped-voltage-follower local loop | at least 45 | 53.75 | deg | ff iload=0 temp=0 vdd=2.5 | 53.75 | 84.4 | met on the schematic |
 | VREF after 1 us and 1 ms rail ramps, an EN-low pulse and late VDIG, every self-biased block started | at least 1.455, at most 1.545 | 1.503 | V | ff en_pulse=0 ramp=1u temp=85 vdd=2.5 vdig_delay=0 | 1.4973 | 1.503 | met on the schematic |
-| model against extracted transistors on 13.56 MHz rejection | at most 3 | 0.055627 | dB | tt | 0.055627 | 0.055627 | met on the schematic |
-| worst VREF error over a long digital-load record, in 10-bit LSB, from the model | at most 0.5 | 0.45537 | LSB | ss | 0.30732 | 0.45537 | met on the schematic |
+| model against extracted transistors on 13.56 MHz rejection | at most 3 | 0.049274 | dB | tt | 0.049274 | 0.049274 | met on the schematic |
+| worst VREF error over a long digital-load record, in 10-bit LSB, from the model | at most 0.5 | 0.45591 | LSB | ss | 0.30527 | 0.45591 | met on the schematic |
 | failures of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup or hold slack at slow and fast Liberty with 5% derate | at least 0 | 0.2244 | ns | tt | 0.2244 | 0.2244 | met |
 | routing, DRC and antenna violations of the routed controller | at most 0 | 0 |  | tt | 0 | 0 | met |
-| rail to VREF rejection at 10 kHz | at least 60 | 47.458 | dB | ss iload=1.5m temp=0 vdd=1.9 | 47.458 | 58.834 | missed on the schematic (stretch) |
-| VREF disturbance from a 1 V step on the idle test pad | at most 0.5 | 0.005 | mV | ss temp=0 vdd=1.9 | 0 | 0.005 | met on the schematic (stretch) |
+| rail to VREF rejection at 10 kHz | at least 60 | 47.127 | dB | ss iload=1.5m temp=0 vdd=1.9 | 47.127 | 58.054 | missed on the schematic (stretch) |
+| VREF disturbance from a 1 V step on the idle test pad | at most 0.5 | 0.019 | mV | ss temp=0 vdd=1.9 | 0 | 0.019 | met on the schematic (stretch) |
 
 The benches print more than their rows. In the same run: the operating
-points of the psr, loadstep, accuracy and drift benches moved by at most
-0.011 mV over their check (`op_drift_mv`), the fold sink's 13.56 MHz
-current was at most 0.14 uA peak-to-peak (`bias_line_ripple_ua`, budget
+points of the psr, loadstep and drift benches moved by at most 0.006 mV
+over their check (`op_drift_mv`), and those of the accuracy samples by at
+most 0.27 mV against their check of 4.5 mV, the fold sink's 13.56 MHz
+current was at most 0.15 uA peak-to-peak (`bias_line_ripple_ua`, budget
 0.2 uA), MC kept at least 0.75 V over Vdsat (`mc_sat_margin_v`), the FVF
-loop crossed over at 0.40 to 0.85 MHz with 21 to 23 dB at DC, and neither
+loop crossed over at 0.40 to 0.84 MHz with 21 to 23 dB at DC, and neither
 select rose above 0.1 mV while the controller started unreset
-(`select_max_v`). The highest VREF in any start-up case was 1.689 V
-(`vmax_1v8_v`, ss, 2.5 V, 85 C, 1 us ramp; 1.691 V when rerun with 5 ns
-steps), under the 1.8 V of the devices that VREF supplies. The run at
-2ebcebe printed 1.738 V after the EN pulse on the 1 ms ramp, which came
-from steps too long across the pulse; the bench now takes 1 ns steps
-there.
+(`select_max_v`). The highest VREF in any start-up case was 1.623 V
+(`vmax_1v8_v`, ss, 2.5 V, 85 C, 1 ms ramp with the EN pulse and late
+VDIG), under the 1.8 V of the devices that VREF supplies.
 
 ## Setting up
 
@@ -155,7 +154,7 @@ metal2 to metal3 tracks in a channel below it, and nets shared between
 channels run on metal4 along the left edge, where the ports are labelled.
 
 `signoff/vref_rldo.toml` judges the core on its extraction. The figures
-below are from the same run on commit c5c6d01, which ended SIGNOFF OPEN
+below are from the same run on commit b95fdc3, which ended SIGNOFF OPEN
 for this configuration.
 
 | Check | Result |
@@ -164,7 +163,7 @@ for this configuration.
 | lvs | 41 devices and 14 ports match |
 | pex | 5375 fF of wiring capacitance |
 | area | 75192 um2 (285 by 264 um) |
-| rldo_rejection_13m56 | worst 45.56 dB at ff, 1.9 V, 0 C, 1.5 mA, 61.00 dB at best, against at least 40 dB; open, because signoff counts the row only when every cell of its bench is drawn |
+| rldo_rejection_13m56 | worst 45.59 dB at ff, 1.9 V, 0 C, 1.5 mA, 60.94 dB at best, against at least 40 dB; open, because signoff counts the row only when every cell of its bench is drawn |
 | faults | MC's well tied to VRECT is caught by lvs |
 
 ## Design notes
@@ -282,28 +281,29 @@ the recorded attempts.
 
 ## Crossings of the ranges
 
-`make crossings` (2026-12-22, commit 2ebcebe, extracted RLDO core,
+`make crossings` (2026-12-22, commit 964b31c, extracted RLDO core,
 outside CI) runs the blocks' shortest benches and the chain's `psr`,
 `loadstep` and `system` benches at both ADC loads at the crossings that the
 sign-off corners leave out: ss at 0 C and 2.5 V, ff at 85 C and 1.9 V, ff
 transistors with high resistance and capacitance, and ss transistors with
 low resistance and capacitance (both at 1.9 V, the first at 85 C and the
-second at 0 C). Every block worked and every row that these benches carry
-was met:
+second at 0 C). The load-step bench then still stepped at 5 us. Every
+block worked and every row that these benches carry was met:
 
-| Crossing | 13.56 MHz rejection | Load step | Settling | Floor delay with 1.5 mA |
-|---|---|---|---|---|
-| ss, 0 C, 2.5 V | 47.4 dB | 0.392 mV | 0.16 % | 6.7 us |
-| ff, 85 C, 1.9 V | 45.6 dB | 0.739 mV | 0.001 % | 5.9 us |
-| ff, high R and C, 85 C, 1.9 V | 46.2 dB | 0.807 mV | 0.48 % | 14.6 us |
-| ss, low R and C, 0 C, 1.9 V | 45.7 dB | 0.720 mV | 0.001 % | 5.2 us |
+| Crossing | 13.56 MHz rejection | Load step | Settling | Floor delay with 1.5 mA | Floor | VBG overshoot |
+|---|---|---|---|---|---|---|
+| ss, 0 C, 2.5 V | 47.4 dB | 0.409 mV | 0.04 % | 2.2 us | 1.36 to 1.43 V | 1.13 % |
+| ff, 85 C, 1.9 V | 45.6 dB | 0.740 mV | 0.001 % | 2.3 us | 1.27 to 1.29 V | 1.29 % |
+| ff, high R and C, 85 C, 1.9 V | 46.2 dB | 0.811 mV | 0.06 % | 3.8 us | 1.26 to 1.27 V | 2.08 % |
+| ss, low R and C, 0 C, 1.9 V | 45.8 dB | 0.732 mV | 0.002 % | 2.3 us | 1.36 to 1.40 V | 0.97 % |
 
 The figures are the worse of the two loads, and the rejection is the `psr`
 bench's. The filter's time constant ranged from 1.72 to 2.96 us, the bias
 started by 2.12 V of rail in the slowest case, and the test mux's error at
 the pad stayed within 0.54 mV. The load step at ff with high resistance and
-capacitance leaves 10 % of margin, and the floor there takes 14.6 us with
-the ADC load, which the start-up item in `signoff/pending` already covers.
+capacitance leaves 10 % of margin. The floor there is lowest and slowest
+and the bandgap overshoots most, which the start-up items in
+`signoff/pending` already cover.
 
 ## Test-mode controller implementation
 
