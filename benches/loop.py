@@ -3,6 +3,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -25,6 +26,8 @@ LOOPS = [
     ("rldo", "vref_rldo_core", "VSET", "xh.xdut.xrldo", "xcore", "vref_rldo"),
     ("fvf", "vref_rldo_core", "G", "xh.xdut.xrldo", "xcore", "vref_rldo"),
 ]
+
+NODE_VALUE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)$", re.IGNORECASE)
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -52,7 +55,7 @@ def environment(name, default=None):
     return value
 
 
-def build_deck(header, netlist_text, tmode, iload):
+def build_deck(header, netlist_text, tmode, iload, control):
     cells = netlist_text
     top = (ROOT / "spice" / "vref_analog.spice").read_text()
     top += (ROOT / "spice" / "vref_rldo.spice").read_text()
@@ -67,16 +70,42 @@ def build_deck(header, netlist_text, tmode, iload):
         (ROOT / "benches" / "started.spice").read_text(),
         FIXTURE % {"selbg": "{vdig}" if tmode == 1 else "0", "iload": iload},
         tian.parameter_line([tag for tag, *_ in LOOPS]),
-        ".control",
-        "save all",
-        "optran 1 1 1 100n 150u 0",
-        "op",
-        "let vref_op = v(vref)",
-        'echo "vref_op_v = $&vref_op"',
     ]
-    parts += tian.control_lines([(tag, path, net.lower()) for tag, _, net, path, *_ in LOOPS], 0.1, 1e9, 50)
-    parts += [".endc", ".end", ""]
-    return "\n".join(parts)
+    parts += control
+    return "\n".join(parts + [""])
+
+
+def nodesets(text):
+    """.nodeset lines from the .ic lines that ngspice's wrnodev writes.
+
+    Device-internal nodes (with #) are left out. A file with no node or
+    with a line that is neither a comment nor a node value is refused.
+    """
+    lines = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = NODE_VALUE.match(line)
+        if not match:
+            raise ValueError("unreadable node value %r" % line)
+        if "#" not in match.group(1):
+            lines.append(".nodeset v(%s)=%s" % (match.group(1), match.group(2)))
+    if not lines:
+        raise ValueError("no node values")
+    return lines
+
+
+def ngspice(workdir, name, deck):
+    (workdir / (name + ".cir")).write_text(deck)
+    run = subprocess.run(["ngspice", "-b", name + ".cir"], cwd=workdir, capture_output=True, text=True)
+    (workdir / (name + ".log")).write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise SystemExit("loop: ngspice failed, see %s.log" % name)
+    for line in run.stdout.splitlines():
+        if line.startswith("vref_op_v = "):
+            return float(line.split("=")[1])
+    raise SystemExit("loop: no operating point in %s.log" % name)
 
 
 def main():
@@ -93,24 +122,33 @@ def main():
         raise SystemExit("loop: tmode must be 0 or 1, not %r" % text)
     tmode = int(tmode)
 
-    deck = build_deck(header, netlist.read_text(), tmode, iload)
-    (workdir / "loop.cir").write_text(deck)
     (workdir / ".spiceinit").write_text(SPICEINIT)
-    for stale in workdir.glob("tian_*.txt"):
-        stale.unlink()
-    run = subprocess.run(["ngspice", "-b", "loop.cir"], cwd=workdir, capture_output=True, text=True)
-    (workdir / "loop.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise SystemExit("loop: ngspice failed, see loop.log")
+    for stale in list(workdir.glob("tian_*.txt")) + [workdir / "nodes.txt"]:
+        if stale.exists():
+            stale.unlink()
 
-    vref = None
-    for line in run.stdout.splitlines():
-        if line.startswith("vref_op_v = "):
-            vref = float(line.split("=")[1])
-    if vref is None:
-        raise SystemExit("loop: no operating point in loop.log")
+    # every ac sweep after a reset searches for the operating point again,
+    # which at ss and ff ends in the transient fallback each time, so the
+    # point is found once and handed to the sweeps as node-sets
+    netlist_text = netlist.read_text()
+    found = ngspice(workdir, "operating_point", build_deck(header, netlist_text, tmode, iload, [
+        ".control", "optran 1 1 1 100n 150u 0", "op", "let vref_op = v(vref)",
+        'echo "vref_op_v = $&vref_op"', "wrnodev nodes.txt", ".endc", ".end"]))
+    try:
+        starts = nodesets((workdir / "nodes.txt").read_text())
+    except (OSError, ValueError) as error:
+        raise SystemExit("loop: node values of the operating point: %s" % error)
+
+    control = starts + [".control", "optran 1 1 1 100n 150u 0", "op", "let vref_op = v(vref)",
+                        'echo "vref_op_v = $&vref_op"']
+    control += tian.control_lines([(tag, path, net.lower()) for tag, _, net, path, *_ in LOOPS], 0.1, 1e9, 50)
+    vref = ngspice(workdir, "loop", build_deck(header, netlist_text, tmode, iload, control + [".endc", ".end"]))
+    shift = abs(vref - found) * 1000
     print("vref_op_v = %.6g" % vref)
-    regulating = abs(vref / 1.5 - 1) < 0.03
+    print("op_shift_mv = %.3g" % shift)
+
+    # the sweeps must start from the point that was found, within 0.1 mV
+    regulating = abs(vref / 1.5 - 1) < 0.03 and shift < 0.1
 
     for tag, *_ in LOOPS:
         freqs, gains = tian.loop_gain_from_files(workdir / ("tian_v_%s.txt" % tag),
