@@ -14,6 +14,11 @@ badc vref 0 i = {iload} * max(min(v(vref) / 1.4, 1), 0)
 * settle
 ineighbour vrect 0 pwl(0 0.4m 15u 0.4m 15.001u 20m 45u 20m 45.001u 0.4m)
 
+* gear, because the trapezoidal rule rings on the rail's 1 nH and its
+* capacitance after the 1 ns edge (9.5 mV on the rail at ss, a quarter of
+* it still there 30 us later) and adds that to the disturbance
+.options method=gear
+
 .control
 * when plain iteration fails, step the sources and then let the fallback run
 * the chain long enough to start; gmin stepping is skipped because it drives
@@ -25,6 +30,12 @@ meas tran vref_start avg v(vref) from=13u to=15u
 meas tran vref_high max v(vref) from=11u to=75u
 meas tran vref_low min v(vref) from=11u to=75u
 meas tran rail_low min v(vrect) from=11u to=75u
+
+* the rail's own ringing late in the 20 mA level, where it should be flat
+meas tran rail_late_high max v(vrect) from=25u to=44u
+meas tran rail_late_low min v(vrect) from=25u to=44u
+let rail_ringing = (rail_late_high - rail_late_low) * 1000
+echo "rail_ringing_mv = $&rail_ringing"
 let pp = (vref_high - vref_low) * 1000
 let dip = (vref_start - vref_low) * 1000
 * the operating point may come from the fallback's transient, so VREF must

@@ -6,8 +6,8 @@ zarin_vref start-up from rail ramps, enable pulse and late logic supply
 
 .param trail={ramp} tdig={vdig_delay} tpulse={en_pulse}
 .param ten={max(trail, tdig) + 60u}
-.param tend={ten + tpulse + 70u}
-.param tmax={trail > 100u ? 1u : 50n}
+.param tend={tpulse > 0 ? ten + tpulse + 70u : ten}
+.param tmax={trail > 100u ? 1u : 200n}
 
 vsrc src 0 pwl(0 0 {trail} {vdd})
 bvdig vdig 0 v = {vdig} * max(min((time - tdig) / 1u, 1), 0)
@@ -19,15 +19,11 @@ vsck sck_in 0 0
 vsdi sdi_in 0 0
 xh src vrect vdig vdig en_in sck_in sdi_in tpad vref zarin_harness_logic
 
-* steps of at most 1 ns from just before the EN pulse until 30 us after it,
-* because longer steps across the restart gave false peaks of up to 1.82 V
-vfine fine 0 pulse(0 1 {ten - 1u} 1n 1n 0 2n {tpulse > 0 ? floor((tpulse + 31u) / 2n) : 1})
-rfine fine 0 1k
-
 .tran 10n {tend} 0 {tmax}
 
-* the controller's gates make the matrix large, where KLU is faster
-.options klu
+* the controller's gates make the matrix large, where KLU is faster. Gear
+* because the trapezoidal rule rings on the rail's 1 nH at steps this long
+.options klu method=gear
 
 .control
 save v(vref) v(vrect) v(vdig) v(xh.xdut.sel_vbg) v(xh.xdut.sel_vref)

@@ -18,7 +18,9 @@ xh src vrect vdig vdig_drv en_in selbg_in selref_in tpad vref zarin_harness
 bneighbour vrect 0 i = 20m * max(min(v(vrect) / 1.5, 1), 0)
 badc vref 0 i = {iload} * max(min(v(vref) / 1.4, 1), 0)
 
+* gear, because the trapezoidal rule rings on the rail's 1 nH
 .tran 1n 80u 0 5n
+.options method=gear
 
 .control
 save v(vref) v(vrect) v(xh.xdut.vbg) v(xh.xdut.vfilt) v(xh.xdut.xbias.yo)

@@ -40,12 +40,13 @@ vhold hold 0 pwl(0 0 20u 0 20.001u 1 61.5u 1 61.501u 0)
 shold pre tpad hold 0 tester_switch
 .model tester_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
-* the controller's gates make the matrix large, where KLU is faster
-.options klu
+* the controller's gates make the matrix large, where KLU is faster. Gear
+* because the trapezoidal rule rings on the rail's 1 nH at long steps
+.options klu method=gear
 
 .control
 save v(tpad) v(xh.xdut.xanalog.vbg) v(vref) v(xh.xdut.sel_vbg)
-tran 10n 220u 0 100n
+tran 10n 220u 0 500n
 meas tran sel_at when v(xh.xdut.sel_vbg)=0.8 rise=1
 let sel_us = sel_at * 1e6
 echo "vbg_mode_us = $&sel_us"
