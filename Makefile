@@ -31,17 +31,20 @@ build/netlist/vref_testctl.spice: rtl/vref_testctl.sv flow/synth.tcl tools/veril
 	  || { echo "synthesis of $< failed, see build/netlist/vref_testctl.log"; exit 1; }
 	@$(PYTHON) tools/verilog_to_spice.py build/netlist/vref_testctl.v $(HD)/spice/sky130_fd_sc_hd.spice $@
 
-layout: build/layout/vref_rldo_core.gds
+LAYOUTS := build/layout/vref_rldo_core.gds build/layout/vref_rldo_aux.gds
 
-# magic writes the generated device cells into its working folder, so it runs in an empty one
-build/layout/vref_rldo_core.gds: layout/vref_rldo_core.tcl
+layout: $(LAYOUTS)
+
+# one script draws both RLDO leaves. magic writes the generated device cells into its
+# working folder, so it runs in an empty one
+$(LAYOUTS) &: layout/vref_rldo.tcl
 	@rm -rf build/layout && mkdir -p build/layout
-	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vref_rldo_core.tcl \
-	  >magic.log 2>&1 </dev/null; test -s vref_rldo_core.gds \
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vref_rldo.tcl \
+	  >magic.log 2>&1 </dev/null; test -s vref_rldo_core.gds && test -s vref_rldo_aux.gds \
 	  || { echo "layout script failed, see build/layout/magic.log"; exit 1; }
 
-plot: build/layout/vref_rldo_core.gds
-	$(PYTHON_EXE) layout/plot.py $< doc/vref_rldo_core.png
+plot: $(LAYOUTS)
+	$(PYTHON_EXE) layout/plot.py doc/vref_rldo.png $(LAYOUTS)
 
 clean:
 	rm -rf build

@@ -1,6 +1,8 @@
 import os
 import sys
+import tempfile
 
+import klayout.db as db
 import klayout.lay as lay
 
 # GDS layer and datatype, fill colour, drawn from the bottom up
@@ -15,39 +17,66 @@ SHOWN = [
     ((71, 20), 0xff9000),   # met4
 ]
 
+# space between cells drawn side by side, um
+GAP = 20
+
+
+def side_by_side(paths, merged):
+    layout = db.Layout()
+    tops = []
+    for path in paths:
+        before = {cell.cell_index() for cell in layout.each_cell()}
+        layout.read(path)
+        new = [cell for cell in layout.top_cells() if cell.cell_index() not in before]
+        tops.extend(new)
+    top = layout.create_cell("plot")
+    x = 0
+    for cell in tops:
+        box = cell.dbbox()
+        shift = db.DTrans(x - box.left, -box.bottom)
+        top.insert(db.DCellInstArray(cell.cell_index(), shift))
+        x += box.width() + GAP
+    layout.write(merged)
+
 
 def main():
-    if len(sys.argv) not in (3, 4):
-        sys.exit("usage: plot.py GDS PNG [WIDTH]")
-    gds, png = sys.argv[1], sys.argv[2]
-    width = int(sys.argv[3]) if len(sys.argv) == 4 else 900
-    if not os.path.isfile(gds):
-        sys.exit(f"no layout at {gds}")
+    if len(sys.argv) < 3:
+        sys.exit("usage: plot.py PNG GDS [GDS ...]")
+    png, paths = sys.argv[1], sys.argv[2:]
+    for path in paths:
+        if not os.path.isfile(path):
+            sys.exit(f"no layout at {path}")
+    width = 900
 
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    index = view.load_layout(gds, False)
-    layout = view.cellview(index).layout()
-    view.max_hier()
+    with tempfile.TemporaryDirectory() as folder:
+        merged = os.path.join(folder, "plot.gds")
+        side_by_side(paths, merged)
 
-    for (layer, datatype), colour in SHOWN:
-        if layout.find_layer(layer, datatype) is None:
-            continue
-        props = lay.LayerProperties()
-        props.source = f"{layer}/{datatype}@1"
-        props.fill_color = colour
-        props.frame_color = colour
-        props.dither_pattern = 1
-        props.transparent = False
-        view.insert_layer(view.end_layers(), props)
+        view = lay.LayoutView()
+        view.set_config("background-color", "#ffffff")
+        view.set_config("grid-visible", "false")
+        view.set_config("text-visible", "false")
+        index = view.load_layout(merged, False)
+        layout = view.cellview(index).layout()
+        view.select_cell(layout.cell("plot").cell_index(), index)
+        view.max_hier()
 
-    box = layout.top_cell().dbbox().enlarged(5, 5)
-    height = max(1, round(width * box.height() / box.width()))
-    view.resize(width, height)
-    view.zoom_box(box)
-    view.save_image(png, width, height)
+        for (layer, datatype), colour in SHOWN:
+            if layout.find_layer(layer, datatype) is None:
+                continue
+            props = lay.LayerProperties()
+            props.source = f"{layer}/{datatype}@1"
+            props.fill_color = colour
+            props.frame_color = colour
+            props.dither_pattern = 1
+            props.transparent = False
+            view.insert_layer(view.end_layers(), props)
+
+        box = layout.cell("plot").dbbox().enlarged(5, 5)
+        height = max(1, round(width * box.height() / box.width()))
+        view.resize(width, height)
+        view.zoom_box(box)
+        view.save_image(png, width, height)
 
 
 if __name__ == "__main__":

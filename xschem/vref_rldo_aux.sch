@@ -47,19 +47,23 @@ N 1080 340 1120 340 {lab=NBD}
 T {sink reference diode} 1235 420 0 0 0.2 0.2 {}
 N 1120 -30 1400 -30 {lab=NBD}
 C {devices/lab_wire.sym} 1260 -30 0 0 {name=l4 sig_type=std_logic lab=NBD}
-C {sky130_fd_pr/res_xhigh_po.sym} 1400 0 0 0 {name=RBN W=0.35 L=88 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 0 0 0 {name=RBN1 L=56.71 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 80 0 0 {name=RBN2 L=56.71 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1380 80 0 0 {name=l51 sig_type=std_logic lab=VSS}
+N 1400 30 1400 50 {}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l5 sig_type=std_logic lab=VSS}
-T {about 500 k, corner near
-160 khz, short for start-up} 1415 35 0 0 0.2 0.2 {}
-N 1400 30 1400 150 {lab=BN}
+T {650 k in two units, corner near
+120 khz, short for start-up} 1415 35 0 0 0.2 0.2 {}
+N 1400 110 1400 150 {lab=BN}
 N 1400 150 1700 150 {lab=BN}
 N 1700 150 2020 150 {lab=BN}
 N 2020 150 2300 150 {lab=BN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 230 0 0 {name=CBN model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 230 0 0 {name=CBN[1:0] model=cap_mim_m3_1 W=30 L=17 MF=1 spiceprefix=X}
 N 1700 150 1700 200 {lab=BN}
 N 1700 260 1700 500 {lab=VSS}
-T {2 pf, the sink gate
-follows vss} 1715 265 0 0 0.2 0.2 {}
+T {2 pf in two units within the
+30 um mim limit, the sink
+gate follows vss} 1715 265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 400 0 0 {name=MBNEN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l6 sig_type=std_logic lab=ENRB}
 N 2020 150 2020 370 {lab=BN}
@@ -85,18 +89,21 @@ T {narrow diode, fold
 node near 0.5 v} 2835 420 0 0 0.2 0.2 {}
 N 2720 -30 3000 -30 {lab=VCASD}
 C {devices/lab_wire.sym} 2860 -30 0 0 {name=l8 sig_type=std_logic lab=VCASD}
-C {sky130_fd_pr/res_xhigh_po.sym} 3000 0 0 0 {name=RCAS W=0.35 L=70 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3000 0 0 0 {name=RCAS1 L=45.08 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3000 80 0 0 {name=RCAS2 L=45.08 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2980 80 0 0 {name=l52 sig_type=std_logic lab=VSS}
+N 3000 30 3000 50 {}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l9 sig_type=std_logic lab=VSS}
-T {about 400 k, corner
-near 200 khz} 3015 35 0 0 0.2 0.2 {}
-N 3000 30 3000 150 {lab=VCAS}
+T {520 k in two units,
+corner near 150 khz} 3015 35 0 0 0.2 0.2 {}
+N 3000 110 3000 150 {lab=VCAS}
 N 3000 150 3300 150 {lab=VCAS}
 N 3300 150 3550 150 {lab=VCAS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 230 0 0 {name=CCAS model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 230 0 0 {name=CCAS[1:0] model=cap_mim_m3_1 W=30 L=17 MF=1 spiceprefix=X}
 N 3300 150 3300 200 {lab=VCAS}
 N 3300 260 3300 500 {lab=VSS}
-T {2 pf, the cascode
-gate follows vss} 3315 265 0 0 0.2 0.2 {}
+T {2 pf in two units, the
+cascode gate follows vss} 3315 265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4000 -400 0 0 {name=MO0 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 4020 -500 4020 -430 {lab=VRECT}
 N 4020 -400 4120 -400 {lab=VRECT}
@@ -140,11 +147,21 @@ N 5120 130 5120 220 {lab=Z}
 C {devices/lab_wire.sym} 5120 175 1 0 {name=l11 sig_type=std_logic lab=Z}
 T {replica of the clamp
 gate-source drop} 4880 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 5120 250 0 0 {name=RZ W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5120 250 0 0 {name=RZ1 L=46.63 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5120 320 0 0 {name=RZ2 L=46.63 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5120 390 0 0 {name=RZ3 L=46.63 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5120 460 0 0 {name=RZ4 L=46.63 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5100 320 0 0 {name=l53 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5100 390 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5100 460 0 0 {name=l55 sig_type=std_logic lab=VSS}
+N 5120 280 5120 290 {}
+N 5120 350 5120 360 {}
+N 5120 420 5120 430 {}
 C {devices/lab_pin.sym} 5100 250 0 0 {name=l12 sig_type=std_logic lab=VSS}
-N 5120 280 5120 500 {lab=VSS}
+N 5120 490 5120 500 {lab=VSS}
 T {sets the floor, dc
-current so high_po} 4880 280 0 0 0.2 0.2 {}
+current so high_po,
+210 k in four units} 4880 280 0 0 0.2 0.2 {}
 N 5120 -100 5420 -100 {lab=GFL}
 N 5420 -100 5820 -100 {lab=GFL}
 N 5820 -100 6180 -100 {lab=GFL}
@@ -170,13 +187,9 @@ N 6220 -130 6220 -500 {lab=VRECT}
 N 6220 -100 6320 -100 {lab=VSS}
 C {devices/lab_pin.sym} 6320 -100 0 1 {name=l16 sig_type=std_logic lab=VSS}
 N 6220 -70 6220 200 {lab=VSET}
-N 6220 200 6220 270 {lab=VSET}
 N 6220 200 6450 200 {lab=VSET}
 T {clamp, off once vset
 is above the floor} 6235 -40 0 0 0.2 0.2 {}
-C {devices/capa.sym} 6220 300 0 0 {name=CW2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-N 6220 330 6220 500 {lab=VSS}
-T {wire estimate} 6235 315 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6800 -250 0 0 {name=MLR L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 6780 -250 0 0 {name=l17 sig_type=std_logic lab=VSET}
 N 6820 -280 6820 -340 {lab=VREF}
@@ -262,12 +275,8 @@ N 10520 -500 10520 -430 {lab=VRECT}
 N 10520 -400 10620 -400 {lab=VRECT}
 N 10620 -400 10620 -500 {lab=VRECT}
 N 10520 -370 10520 -250 {lab=G}
-N 10520 -250 10520 -220 {lab=G}
 N 10520 -250 10700 -250 {lab=G}
 T {pass gate to the rail while disabled} 10635 -480 0 0 0.2 0.2 {}
-C {devices/capa.sym} 10520 -190 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-N 10520 -160 10520 500 {lab=VSS}
-T {wire estimate} 10535 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 10900 400 0 0 {name=MPD L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 10880 400 0 0 {name=l28 sig_type=std_logic lab=ENRB}
 N 10920 370 10920 250 {lab=VREF}
@@ -278,29 +287,39 @@ N 11020 400 11020 500 {lab=VSS}
 T {weak vref discharge
 while disabled} 11035 420 0 0 0.2 0.2 {}
 N 11250 -150 11400 -150 {lab=SA}
-N 11400 -150 11400 -30 {lab=SA}
-C {sky130_fd_pr/res_high_po.sym} 11400 0 0 0 {name=RSA W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 11380 0 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {adaptive sink gate filter, about
-200 k. high_po, because xhigh_po
-fell into a false operating point
-(saf near -1.3 kv) on the rail ramp} 11415 35 0 0 0.2 0.2 {}
-N 11400 30 11400 150 {lab=SAF}
+N 11400 -150 11400 -140 {lab=SA}
+C {sky130_fd_pr/res_high_po_0p35.sym} 11400 -110 0 0 {name=RSA1 L=47.73 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 11400 -40 0 0 {name=RSA2 L=47.73 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 11400 30 0 0 {name=RSA3 L=47.73 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 11400 100 0 0 {name=RSA4 L=47.73 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 11380 -110 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 11380 -40 0 0 {name=l57 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 11380 100 0 0 {name=l58 sig_type=std_logic lab=VSS}
+N 11400 -80 11400 -70 {}
+N 11400 -10 11400 0 {}
+N 11400 60 11400 70 {}
+C {devices/lab_pin.sym} 11380 30 0 0 {name=l30 sig_type=std_logic lab=VSS}
+T {adaptive sink gate filter, 215 k
+in four units. high_po, because
+xhigh_po fell into a false operating
+point (saf near -1.3 kv) on the rail
+ramp} 11430 -100 0 0 0.2 0.2 {}
+N 11400 130 11400 150 {lab=SAF}
 N 11400 150 11400 200 {lab=SAF}
 N 11400 150 11600 150 {lab=SAF}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 11400 230 0 0 {name=CSA model=cap_mim_m3_1 W=70.7 L=70.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 11400 230 0 0 {name=CSA[5:0] model=cap_mim_m3_1 W=30 L=27.55 MF=1 spiceprefix=X}
 N 11400 260 11400 500 {lab=VSS}
-T {10 pf, adaptive bias only
-below the fvf crossover} 11415 265 0 0 0.2 0.2 {}
+T {10 pf in six units, adaptive
+bias only below the fvf crossover} 11415 265 0 0 0.2 0.2 {}
 N 11850 -430 12000 -430 {lab=VREF}
 N 12000 -430 12000 -350 {lab=VREF}
-C {sky130_fd_pr/res_high_po.sym} 12000 -320 0 0 {name=RD1 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12000 -240 0 0 {name=RD2 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12000 -160 0 0 {name=RD3 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12000 -80 0 0 {name=RD4 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12000 0 0 0 {name=RD5 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12000 80 0 0 {name=RD6 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12000 160 0 0 {name=RD7 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12000 -320 0 0 {name=RD1 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12000 -240 0 0 {name=RD2 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12000 -160 0 0 {name=RD3 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12000 -80 0 0 {name=RD4 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12000 0 0 0 {name=RD5 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12000 80 0 0 {name=RD6 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12000 160 0 0 {name=RD7 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
 N 12000 -290 12000 -270 {}
 N 12000 -210 12000 -190 {}
 N 12000 -130 12000 -110 {}
@@ -317,19 +336,15 @@ N 11980 160 11980 500 {lab=VSS}
 N 12000 190 12200 190 {lab=VFB}
 N 12200 190 12400 190 {lab=VFB}
 N 12200 190 12200 230 {lab=VFB}
-N 12200 230 12200 270 {lab=VFB}
 N 12200 230 12260 230 {lab=VFB}
-C {devices/capa.sym} 12200 300 0 0 {name=CW4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-N 12200 330 12200 500 {lab=VSS}
-T {wire estimate} 12215 315 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 12400 160 2 0 {name=RD8 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12400 80 2 0 {name=RD9 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12400 0 2 0 {name=RD10 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12400 -80 2 0 {name=RD11 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12400 -160 2 0 {name=RD12 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12400 -240 2 0 {name=RD13 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12400 -320 2 0 {name=RD14 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12400 -400 2 0 {name=RD15 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12400 160 2 0 {name=RD8 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12400 80 2 0 {name=RD9 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12400 0 2 0 {name=RD10 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12400 -80 2 0 {name=RD11 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12400 -160 2 0 {name=RD12 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12400 -240 2 0 {name=RD13 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12400 -320 2 0 {name=RD14 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12400 -400 2 0 {name=RD15 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
 N 12400 130 12400 110 {}
 N 12400 50 12400 30 {}
 N 12400 -30 12400 -50 {}
@@ -346,14 +361,14 @@ N 12420 -240 12420 -320 {lab=VSS}
 N 12420 -320 12420 -400 {lab=VSS}
 N 12420 160 12420 500 {lab=VSS}
 N 12400 -430 12650 -430 {}
-C {sky130_fd_pr/res_high_po.sym} 12650 -400 0 0 {name=RD16 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12650 -320 0 0 {name=RD17 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12650 -240 0 0 {name=RD18 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12650 -160 0 0 {name=RD19 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12650 -80 0 0 {name=RD20 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12650 0 0 0 {name=RD21 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12650 80 0 0 {name=RD22 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12650 160 0 0 {name=RD23 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12650 -400 0 0 {name=RD16 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12650 -320 0 0 {name=RD17 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12650 -240 0 0 {name=RD18 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12650 -160 0 0 {name=RD19 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12650 -80 0 0 {name=RD20 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12650 0 0 0 {name=RD21 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12650 80 0 0 {name=RD22 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12650 160 0 0 {name=RD23 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
 N 12650 -370 12650 -350 {}
 N 12650 -290 12650 -270 {}
 N 12650 -210 12650 -190 {}
@@ -370,14 +385,14 @@ N 12630 0 12630 80 {lab=VSS}
 N 12630 80 12630 160 {lab=VSS}
 N 12630 160 12630 500 {lab=VSS}
 N 12650 190 12900 190 {}
-C {sky130_fd_pr/res_high_po.sym} 12900 160 2 0 {name=RD24 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12900 80 2 0 {name=RD25 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12900 0 2 0 {name=RD26 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12900 -80 2 0 {name=RD27 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12900 -160 2 0 {name=RD28 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12900 -240 2 0 {name=RD29 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12900 -320 2 0 {name=RD30 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 12900 -400 2 0 {name=RD31 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12900 160 2 0 {name=RD24 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12900 80 2 0 {name=RD25 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12900 0 2 0 {name=RD26 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12900 -80 2 0 {name=RD27 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12900 -160 2 0 {name=RD28 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12900 -240 2 0 {name=RD29 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12900 -320 2 0 {name=RD30 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 12900 -400 2 0 {name=RD31 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
 N 12900 130 12900 110 {}
 N 12900 50 12900 30 {}
 N 12900 -30 12900 -50 {}
@@ -394,15 +409,15 @@ N 12920 -240 12920 -320 {lab=VSS}
 N 12920 -320 12920 -400 {lab=VSS}
 N 12920 160 12920 500 {lab=VSS}
 N 12900 -430 13150 -430 {}
-C {sky130_fd_pr/res_high_po.sym} 13150 -400 0 0 {name=RD32 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 13150 -320 0 0 {name=RD33 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 13150 -240 0 0 {name=RD34 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 13150 -160 0 0 {name=RD35 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 13150 -80 0 0 {name=RD36 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 13150 0 0 0 {name=RD37 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 13150 80 0 0 {name=RD38 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 13150 160 0 0 {name=RD39 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 13150 240 0 0 {name=RD40 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 13150 -400 0 0 {name=RD32 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 13150 -320 0 0 {name=RD33 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 13150 -240 0 0 {name=RD34 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 13150 -160 0 0 {name=RD35 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 13150 -80 0 0 {name=RD36 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 13150 0 0 0 {name=RD37 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 13150 80 0 0 {name=RD38 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 13150 160 0 0 {name=RD39 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 13150 240 0 0 {name=RD40 L=61 model=res_high_po_0p69 spiceprefix=X mult=1}
 N 13150 -370 13150 -350 {}
 N 13150 -290 13150 -270 {}
 N 13150 -210 13150 -190 {}
@@ -421,8 +436,9 @@ N 13130 0 13130 80 {lab=VSS}
 N 13130 80 13130 160 {lab=VSS}
 N 13130 160 13130 240 {lab=VSS}
 N 13130 240 13130 500 {lab=VSS}
-T {40 equal units, 560 k
-in all, vfb tapped 7 down,
+T {40 equal units of 30 k,
+0.69 um wide to halve the
+current, vfb tapped 7 down,
 so vref = 40/33 of vfilt
 (1.212 x)} 13360 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 6620 100 0 0 {name=CLX model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}

@@ -22,10 +22,10 @@ N 0 -500 2000 -500 {lab=VRECT}
 N 0 500 2000 500 {lab=VSS}
 T {ota} 80 -460 0 0 0.4 0.4 {}
 T {folded flipped-voltage-follower stage} 1080 -460 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -300 0 1 {name=M5 L=10 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -300 0 1 {name=M5 L=10 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 80 -300 0 0 {name=l1 lab=VRECT}
 N 80 -500 80 -330 {lab=VRECT}
-T {200 um2 for offset} -120 -260 0 0 0.2 0.2 {}
+T {400 um2 for offset} -120 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -300 0 0 {name=M3 L=10 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l2 lab=VRECT}
 N 320 -500 320 -330 {lab=VRECT}
@@ -33,11 +33,11 @@ N 120 -300 280 -300 {lab=O1}
 N 200 -300 200 -230 {lab=O1}
 N 200 -230 320 -230 {lab=O1}
 C {devices/lab_wire.sym} 250 -230 0 0 {name=l25 lab=O1}
-T {4x the output mirror to cut gm} 340 -230 0 0 0.2 0.2 {}
+T {2x the output mirror to cut gm} 340 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -300 0 1 {name=M4 L=10 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -300 0 0 {name=l3 lab=VRECT}
 N 540 -500 540 -330 {lab=VRECT}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 760 -300 0 0 {name=M6 L=10 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 760 -300 0 0 {name=M6 L=10 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 780 -300 0 1 {name=l4 lab=VRECT}
 N 780 -500 780 -330 {lab=VRECT}
 N 580 -300 740 -300 {lab=O2}
@@ -59,12 +59,13 @@ N 320 130 320 180 {lab=TAIL}
 N 320 180 540 180 {lab=TAIL}
 N 540 180 540 130 {lab=TAIL}
 C {devices/lab_wire.sym} 390 180 0 0 {name=l27 lab=TAIL}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 410 260 0 0 {name=MT L=4 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 410 260 0 0 {name=MT L=4 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 430 260 0 1 {name=l7 lab=VSS}
 N 430 180 430 230 {lab=TAIL}
 N 430 290 430 500 {lab=VSS}
 N 300 260 390 260 {lab=NOD}
-T {6 ua tail} 460 300 0 0 0.2 0.2 {}
+T {3.7 ua tail, halved for the} 460 300 0 0 0.2 0.2 {}
+T {quiescent current} 460 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 100 0 1 {name=M7 L=10 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l8 lab=VSS}
 N 80 -270 80 70 {lab=O3}
@@ -123,7 +124,7 @@ C {devices/lab_pin.sym} 1480 260 0 0 {name=l17 lab=VSS}
 N 1480 180 1480 230 {lab=F}
 N 1520 260 1600 260 {lab=SAF}
 N 1480 290 1480 500 {lab=VSS}
-T {adaptive sink, 1:1 with msk1} 1400 340 0 0 0.2 0.2 {}
+T {adaptive sink, 2:1 with msk1} 1400 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -300 0 0 {name=MD L=2 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -300 0 1 {name=l18 lab=VRECT}
 N 1320 -500 1320 -330 {lab=VRECT}
@@ -141,18 +142,18 @@ N 1620 -270 1620 -150 {lab=VREF}
 N 1620 -150 1700 -150 {lab=VREF}
 T {pass device, 10 units of 400/2.5,} 1540 -120 0 0 0.2 0.2 {}
 T {1:16 from md} 1540 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -300 0 0 {name=MS L=2 W=194 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -300 0 0 {name=MS L=2 W=97 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -300 0 1 {name=l20 lab=VRECT}
 N 1820 -500 1820 -330 {lab=VRECT}
 N 1740 -300 1780 -300 {lab=G}
 C {devices/lab_pin.sym} 1740 -300 0 0 {name=l21 lab=G}
-T {sense copy, 0.97 of md} 1840 -240 0 0 0.2 0.2 {}
+T {sense copy, 0.485 of md} 1840 -240 0 0 0.2 0.2 {}
 N 1820 -270 1820 230 {lab=SA}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 260 0 0 {name=MSK1 L=2 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 260 0 0 {name=MSK1 L=2 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 260 0 1 {name=l22 lab=VSS}
 N 1780 260 1740 260 {lab=SA}
 N 1740 260 1740 190 {lab=SA}
 N 1740 190 1820 190 {lab=SA}
 N 1820 290 1820 500 {lab=VSS}
-T {adaptive sink diode} 1700 340 0 0 0.2 0.2 {}
+T {adaptive sink diode, half of msk2} 1700 340 0 0 0.2 0.2 {}
 N 1820 190 1960 190 {lab=SA}
