@@ -44,7 +44,7 @@ $(LAYOUTS) &: layout/vref_rldo.tcl
 	  || { echo "layout script failed, see build/layout/magic.log"; exit 1; }
 
 plot: $(LAYOUTS)
-	$(PYTHON_EXE) layout/plot.py doc/vref_rldo.png $(LAYOUTS)
+	$(PYTHON_EXE) layout/plot.py doc/vref_rldo_core.png $(LAYOUTS)
 
 clean:
 	rm -rf build

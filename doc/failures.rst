@@ -611,3 +611,40 @@ Operating point only through the transient fallback
    they were taken out again. Each bench that starts from an operating point
    now runs on for 10 us (the load step uses the 4 us before its edge) and
    refuses the point if VREF still moves by a tenth of its row's budget.
+
+RLDO layout
+-----------
+
+MIM bottom plates too close to the channel
+   The schematic leaf's capacitor rows first stood on their channel's VSS
+   track, as the device rows stand on their body rail. KLayout found 8
+   violations of capm.2b_a (1.2 um from a bottom plate to other metal3) and
+   Magic 12 of capm.11 (1.34 um from a MIM to unrelated metal3), because
+   the merged bottom plates joined the VSS track 0.55 um from the next
+   track. The units now stand 1.45 um above their channel's highest track
+   and reach the VSS spine on a metal3 strip of their own.
+
+Extracted resistors simulated another model
+   Magic extracts a resistor by its width (res_high_po_0p35, for example),
+   and the kit's width-specific models give other values than the generic
+   res_high_po and res_xhigh_po that the schematic used: 239 against
+   210 kohm for RZ and 503 against 649 kohm for RBN at tt and 27 C. The
+   schematic now uses the width-specific symbols at lengths that keep the
+   simulated values, so the schematic and the extraction run the same
+   model.
+
+Highest bias current lifted VREF at ss
+   The first OTA line current in ``rldo_psr`` was the most that the bias
+   cell gives at any corner (1.36 uA, ff, 2.5 V, 85 C). At ss and 0 C it
+   raised the VSET floor, which follows the line's current, into the
+   regulating VSET, and VREF read 1.532 to 1.548 V, so one point fell out
+   of the bench's 3 % window. With the cell's own 0.81 uA at that corner
+   VREF reads 1.5014 V. The bench now uses 1.06 uA, the most that the cell
+   gives at 0 C, where the row is at its worst, and VREF reads at most
+   1.5039 V at ss and 0 C (signoff sim, extracted leaves).
+
+Flat ripple source spoiled the low-frequency figure
+   The Norton source of the OTA line carries its 13.56 MHz ripple current
+   at every frequency, so the deck's rejection at 10 kHz read 32.9 dB at
+   ff, 1.9 V, 0 C, 1.5 mA, against 51.6 dB without that source. The deck
+   prints the 13.56 MHz figure only.

@@ -184,7 +184,7 @@ proc close_channel {} {
 
 set device_gap 2.5
 
-# core
+# vref_rldo_core
 
 begin vref_rldo_core {VRECT VSS VREF VFB VFILT NOD VSET G BN VCAS ENR SA SAF F} \
     {VRECT 2 VSS 2 VREF 2 G 1 SA 1 FC 1 O1 1 O2 1 O3 1 TAIL 1 VFB 1 VFILT 1 VSET 1}
@@ -322,13 +322,13 @@ for {set unit 0} {$unit < $mp_units} {incr unit} {
 close_channel
 finish
 
-# schematic leaf
+# vref_rldo_aux
 #
-# Capacitor rows stand 1.45 um above their channel, the spacing that the
-# kit asks between a bottom plate and other metal3. The VSS bottom plates
-# are merged on metal3 and reach the spine on metal3, each top plate drops
-# on metal4 to its track, and a unit whose bottom plate is not VSS drops it
-# from the generator's via3 column at its right edge.
+# Capacitor rows stand 1.45 um above their channel, clear of the 1.2 and
+# 1.34 um that the kit asks between a MIM and other metal3. The VSS bottom
+# plates are merged on metal3 and reach the spine on metal3, each top plate
+# drops on metal4 to its track, and a unit whose bottom plate is not VSS
+# drops it from the generator's via3 column at its right edge.
 proc capacitors {units} {
     global start tracks ceiling span spine_x
     set y [expr {[tcl::mathfunc::max {*}[dict values $tracks]] + 1.7}]

@@ -139,32 +139,80 @@ KLayout's Python module (`PYTHON_EXE`).
 | `tests/` | project tests, test cases and planted faults |
 | `doc/` | datasheet and its curves (`doc/curves.py`, `make curves`), design review, design failures |
 
-## RLDO core layout
+## RLDO layout
 
-![RLDO core](doc/vref_rldo_core.png)
+![RLDO leaves](doc/vref_rldo_core.png)
 
-The RLDO's OTA, compensation capacitor and FVF stage form the cell
-`vref_rldo_core`, which `layout/vref_rldo_core.tcl` draws with Magic's own
-sky130 device generators. The OTA input pair is a cross-coupled quad with a
-dummy at each end of both rows, and the load and mirror pairs are ABBA
-rows. MC sits in its own n-well tied to VREF. The pass device is 10 units of
-400/2.5 um in rows of four, with every drain finger strapped to VREF, and CC
-is 14 units of 30 by 30 um. Each row of devices drops its terminals on
-metal2 to metal3 tracks in a channel below it, and nets shared between
-channels run on metal4 along the left edge, where the ports are labelled.
+The RLDO is drawn as its two leaves, `vref_rldo_core` (OTA, compensation
+capacitor and FVF stage, left in the picture) and `vref_rldo_aux` (bias
+lines, VSET floor, limiter, enable pull-downs, sense filter and divider,
+right). One Magic script, `layout/vref_rldo.tcl`, draws both with the kit's
+own device generators and one set of placing and routing procedures. The
+leaves are kept apart rather than merged into one `vref_rldo` cell because
+the loop bench breaks the outer and FVF loops at the core's ports VSET and
+G, which keeps the limiter and floor on the load side of both cuts, and
+`spice/vref_rldo.spice` joins the leaves unchanged.
 
-`signoff/vref_rldo.toml` judges the core on its extraction. The figures
-below are from the same run on commit b95fdc3, which ended SIGNOFF OPEN
-for this configuration.
+Each row of devices drops its terminals on metal2 to metal3 tracks in a
+channel below it, and nets shared between channels run on metal4 along the
+left edge of each leaf, where the ports are labelled. In the core, the OTA
+input pair is a cross-coupled quad with a dummy at each end of both rows,
+and the load and mirror pairs are ABBA rows. MC sits in its own n-well tied
+to VREF. The pass device is 10 units of 400/2.5 um in rows of four, with
+every drain finger strapped to VREF, and CC is 14 units of 30 by 30 um.
 
-| Check | Result |
-|---|---|
-| drc | no violation in the KLayout deck or in Magic's full rules |
-| lvs | 41 devices and 14 ports match |
-| pex | 5375 fF of wiring capacitance |
-| area | 75192 um2 (285 by 264 um) |
-| rldo_rejection_13m56 | worst 45.59 dB at ff, 1.9 V, 0 C, 1.5 mA, 60.94 dB at best, against at least 40 dB; open, because signoff counts the row only when every cell of its bench is drawn |
-| faults | MC's well tied to VRECT is caught by lvs |
+In the schematic leaf, the divider is one row of 42 res_high_po units of
+0.69 by 61 um in one orientation, with a dummy at each end tied to the guard
+ring. The 7 units above VFB sit at the 3rd, 9th, 15th, 21st, 26th, 32nd
+and 38th of the 40 places among the 33 below it. Each segment runs in series
+from left to right with joins at alternate ends, on metal3 tracks above and
+below the row. The mirrors of the OTA line stand in one row around their
+diode MO0, and MLR, MSB1 and MSB2 have their own n-wells tied to VREF.
+Capacitor units stand 1.45 um clear of their channel with the VSS bottom
+plates merged on metal3.
+
+Sizes that could not be drawn as they were simulated were changed in the
+schematic as follows. Magic extracts the width-specific resistor models,
+which give other values than the generic model at the same size, so RBN,
+RCAS, RZ and RSA were given the lengths that keep their values at tt and
+27 C and split into units of about 50 um, joined on metal1. The divider
+units are 0.69 by 61 um, a width that the generator draws, which halves the
+divider's current.
+
+| Device | Was | Drawn | Value |
+|---|---|---|---|
+| RBN | res_xhigh_po 0.35/88 um | 2 units of res_xhigh_po_0p35, L 56.71 um | 649 kohm |
+| RCAS | res_xhigh_po 0.35/70 um | 2 units of res_xhigh_po_0p35, L 45.08 um | 516 kohm |
+| RZ | res_high_po 0.35/215 um | 4 units of res_high_po_0p35, L 46.63 um | 210 kohm |
+| RSA | res_high_po 0.35/220 um | 4 units of res_high_po_0p35, L 47.73 um | 215 kohm |
+| RD1 to RD40 | res_high_po 1/44 um | res_high_po_0p69, L 61 um | 30.4 kohm each, 1.23 uA at 1.5 V |
+| CBN, CCAS | 32 by 32 um | 2 units of 30 by 17 um | 2.076 pF against 2.072 pF |
+| CSA | 70.7 by 70.7 um | 6 units of 30 by 27.55 um | 10.049 pF against 10.051 pF |
+| CW1, CW2, CW4 | wire estimates | removed | |
+
+`signoff/vref_rldo.toml` judges both leaves on their extraction
+(`parasitics = "c"`), with `benches/rldo_psr.sp` feeding them from sources.
+The figures below are from `signoff run signoff/vref_rldo.toml` on commit
+7fb5d22, which ended SIGNOFF PASS in 27 s on the shared 8-core machine
+(89 s of CPU).
+
+| Check | vref_rldo_core | vref_rldo_aux |
+|---|---|---|
+| drc | no violation in the KLayout deck or in Magic's full rules | no violation |
+| lvs | 41 devices and 14 ports match | 89 devices and 15 ports match |
+| pex | 5391 fF of wiring capacitance | 1496 fF |
+| area | 85413 um2 (326 by 262 um) | 49347 um2 (183 by 269 um) |
+
+The row `rldo_rejection_13m56` reads 45.61 dB at worst (ff, 1.9 V, 0 C,
+1.5 mA) and 60.94 dB at best, against at least 40 dB, and MC's well tied to
+VRECT is caught by lvs. The bench feeds the rail through 1 ohm and 1 nH with
+the neighbour's 20 mA, ENR and ENRB through the level shifter's output
+resistance, IB_OTA from a Norton source with the bias cell's current,
+output resistance and 13.56 MHz ripple current, and VFILT from a source at
+VBG through the filter's devices. VREF carries the decoupling as the kit's
+devices and the ADC load. The source values come from
+`benches/blocks/vref_rldo_sources.sp`, and the deck gives the reasons for
+each.
 
 ## Design notes
 
