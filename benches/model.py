@@ -17,10 +17,9 @@ sys.path.insert(0, str(ROOT / "tools"))
 import vectfit  # noqa: E402
 import waveform  # noqa: E402
 
-# design values of the chain around the IP: the bench runs at the corner's
-# rail with the neighbour at full load and the ADC's full 1.5 mA on VREF
+# design values: the block decks hold VREF at 1.5 V where the RLDO is left
+# out, and load it with the ADC's full 1.5 mA where it is not
 VREF_DESIGN = 1.5
-NEIGHBOUR_HIGH = 20e-3
 ADC_LOAD = 1.5e-3
 RIPPLE_FREQUENCY = 13.56e6
 
@@ -42,7 +41,8 @@ OUTPUT_PAIRS = 6
 BANDGAP_PAIRS = 4
 PIN_BAND = (10e3, 1e6)
 BANDGAP_BAND = 5e6
-AC_SWEEP = "ac dec 20 10 200meg"
+
+DECKS = ROOT / "benches" / "model"
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -54,33 +54,23 @@ set ngbehavior=hsa
 MODEL_SOURCES = ["vref_poles.sv", "vref_bias.sv", "vref_bandgap.sv", "vref_filter.sv",
                  "vref_rldo.sv", "vref_decap.sv", "zarin_vref.sv"]
 
-# junction areas as the kit's xschem symbols write them
-AREAS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
-         "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'")
-
-RAIL = """vsrc src 0 dc {vdd} ac 0
-rsrc src rail_mid 1
-lsrc rail_mid vrect 1n
-ineighbour vrect 0 %g
-""" % NEIGHBOUR_HIGH
-
-ENABLED = """venr enr vrect 0
-venrb enrb 0 0
-"""
-
-BIAS = """vbias vrect bias_rail 0
-xbias bias_rail 0 enr enrb ib_bg ib_ota vref_bias
-"""
-
-# replica of the RLDO's OTA bias diode on IB_OTA, for benches without the RLDO
-OTA_DIODE = """vota vrect ota_diode 0
-xdota ib_ota ib_ota ota_diode ota_diode sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 nf=1 %s
-""" % AREAS
-
-# replica of the bandgap's input diode on IB_BG, for benches without the bandgap
-BANDGAP_DIODE = """vbg_diode bg_diode 0 %g
-xdbg ib_bg ib_bg bg_diode bg_diode sky130_fd_pr__pfet_01v8 W=28 L=1 nf=4 %s
-""" % (VREF_DESIGN, AREAS)
+# what each block deck must print and write
+PRINTED = {
+    "bias": ["start_delay", "ib_bg", "ib_ota", "bias_rail"],
+    "bandgap": ["rail_op", "vbg_op", "supply_current"],
+    "filter": [],
+    "rldo": ["vref_op", "vrect_op", "rldo_rail", "bias_rail", "op_drift"],
+    "decap": [],
+    "step": ["vref_start"],
+}
+WRITTEN = {
+    "bias": [],
+    "bandgap": ["bandgap_temp.txt", "bandgap_supply.txt", "bandgap_rail.txt", "bandgap_rout.txt"],
+    "filter": ["filter.txt"],
+    "rldo": ["rldo_rail.txt", "rldo_output.txt", "rldo_reference.txt"],
+    "decap": ["decap.txt"],
+    "step": ["rldo_step.txt"],
+}
 
 
 class BenchError(Exception):
@@ -105,6 +95,43 @@ def number(name):
     return value
 
 
+def fill(text, header, netlist):
+    """A block deck with the corner's header, the cells and the project's root put in."""
+    lines = text.splitlines()
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
+        raise BenchError("a block deck must start with its title line")
+    for placeholder in ("$SIGNOFF_HEADER", "$SIGNOFF_NETLIST"):
+        if ".include %s" % placeholder not in lines:
+            raise BenchError("a block deck must include %s" % placeholder)
+    text = text.replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_NETLIST", netlist)
+    text = text.replace("$ROOT", str(ROOT))
+    left = re.search(r"\$SIGNOFF_\w+", text)
+    if left:
+        raise BenchError("a block deck uses %s, which the bench does not set" % left.group(0))
+    return text
+
+
+def printed(log, names, source):
+    """Values that a deck printed as NAME = VALUE, each exactly once and finite."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if match and match.group(1) in names:
+            name = match.group(1)
+            if name in found:
+                raise BenchError("%s printed %s twice" % (source, name))
+            try:
+                found[name] = float(match.group(2))
+            except ValueError:
+                raise BenchError("%s printed %s as %r" % (source, name, match.group(2))) from None
+    for name in names:
+        if name not in found:
+            raise BenchError("%s printed no %s" % (source, name))
+        if not math.isfinite(found[name]):
+            raise BenchError("%s printed %s as %s" % (source, name, found[name]))
+    return found
+
+
 class Simulator:
     """ngspice runs in the bench's folder, each refused on any error in its log."""
 
@@ -115,13 +142,23 @@ class Simulator:
         self.header = header
         self.netlist = netlist
         self.seconds = 0.0
+        self.inputs = {}
         (workdir / ".spiceinit").write_text(SPICEINIT)
+        self.set_inputs()
 
-    def run(self, name, title, body, outputs=(), rldo=True):
-        lines = ["* %s" % title, ".include %s" % self.header, ".include %s" % self.netlist]
-        if rldo:
-            lines.append(".include %s" % (ROOT / "spice" / "vref_rldo.spice"))
-        deck = "\n".join(lines + [body, ".end", ""])
+    def set_inputs(self, **values):
+        """Parameters for the decks that follow, kept in inputs.spice beside them."""
+        self.inputs.update(values)
+        lines = [".param %s=%s" % (name, value) for name, value in self.inputs.items()]
+        (self.workdir / "inputs.spice").write_text("\n".join(lines) + "\n")
+
+    def block(self, name):
+        """One deck of benches/model, filled, run, and its printed values and files checked."""
+        deck = fill((DECKS / (name + ".sp")).read_text(), self.header, self.netlist)
+        log = self.run(name, deck, WRITTEN[name])
+        return printed(log, PRINTED[name], name)
+
+    def run(self, name, deck, outputs=()):
         for output in outputs:
             stale = self.workdir / output
             if stale.exists():
@@ -143,49 +180,10 @@ class Simulator:
         return log
 
 
-def echoed(log, names, source):
-    """Values that a deck printed with echo as NAME: VALUE, every one required and finite."""
-    found = {}
-    for line in log.splitlines():
-        match = re.match(r"^(\w+): (\S+)$", line.strip())
-        if match and match.group(1) in names:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BenchError("%s printed %s as %r" % (source, match.group(1), match.group(2))) from None
-    for name in names:
-        if name not in found:
-            raise BenchError("%s printed no %s" % (source, name))
-        if not math.isfinite(found[name]):
-            raise BenchError("%s printed %s as %s" % (source, name, found[name]))
-    return found
-
-
 # block simulations
 
 def simulate_bias(sim):
-    body = RAIL + """
-* ENR follows the rail from 1 us with a 1 ns edge, as from the level shifter
-benr enr 0 v = v(vrect) * min(max((time - 1u) / 1n, 0), 1)
-benrb enrb 0 v = v(vrect) - v(enr)
-""" + BIAS + OTA_DIODE + BANDGAP_DIODE + """
-.control
-save i(vbias) i(vbg_diode) i(vota)
-tran 2n 15u 0 2n
-meas tran ota_final avg i(vota) from=13u to=15u
-meas tran bg_final avg i(vbg_diode) from=13u to=15u
-meas tran rail_final avg i(vbias) from=13u to=15u
-let ninety = 0.9 * ota_final
-meas tran on_time when i(vota)=ninety cross=last
-let delay = on_time - 1u
-let bg = -bg_final
-echo "start_delay: $&delay"
-echo "ib_bg: $&bg"
-echo "ib_ota: $&ota_final"
-echo "bias_rail: $&rail_final"
-.endc"""
-    log = sim.run("bias", "vref_bias start-up delay and currents", body)
-    values = echoed(log, ["start_delay", "ib_bg", "ib_ota", "bias_rail"], "bias")
+    values = sim.block("bias")
     if not (0 < values["start_delay"] < 13e-6) or values["ib_ota"] <= 0 or values["ib_bg"] <= 0:
         raise BenchError("the bias cell did not start: delay %.3g s, currents %.3g and %.3g A"
                          % (values["start_delay"], values["ib_bg"], values["ib_ota"]))
@@ -193,42 +191,9 @@ echo "bias_rail: $&rail_final"
 
 
 def simulate_bandgap(sim):
-    body = RAIL + ENABLED + BIAS + OTA_DIODE + """
-vsup vref 0 dc %(vref)g ac 0
-iinj 0 vbg dc 0 ac 0
-xbandgap vref 0 ib_bg vbg vref_bandgap
-xfilter vbg vfilt 0 vref_filter
-xmux vrect 0 0 0 vbg vref tpad vref_testmux
-rpad tpad 0 1g
-cpad tpad 0 50p
-.nodeset v(vbg)=1.237
-
-.control
-save v(vbg) v(vrect) i(vsup)
-dc temp 0 85 5
-wrdata bandgap_temp.txt v(vbg)
-op
-let vbg_op = v(vbg)
-let supply_current = -i(vsup)
-let rail_op = v(vrect)
-echo "rail_op: $&rail_op"
-echo "vbg_op: $&vbg_op"
-echo "supply_current: $&supply_current"
-alter @vsup[acmag]=1
-%(ac)s
-wrdata bandgap_supply.txt v(vbg)
-alter @vsup[acmag]=0
-alter @vsrc[acmag]=1
-%(ac)s
-wrdata bandgap_rail.txt v(vbg) v(vrect)
-alter @vsrc[acmag]=0
-alter @iinj[acmag]=1
-%(ac)s
-wrdata bandgap_rout.txt v(vbg)
-.endc""" % {"vref": VREF_DESIGN, "ac": AC_SWEEP}
-    outputs = ["bandgap_temp.txt", "bandgap_supply.txt", "bandgap_rail.txt", "bandgap_rout.txt"]
-    log = sim.run("bandgap", "vref_bandgap against temperature, supply, rail and load", body, outputs)
-    values = echoed(log, ["vbg_op", "supply_current", "rail_op"], "bandgap")
+    values = sim.block("bandgap")
+    if not 1.0 < values["vbg_op"] < 1.4:
+        raise BenchError("the bandgap's operating point is off: VBG is %.4g V" % values["vbg_op"])
     temps, (vbg,) = waveform.read_wrdata(sim.workdir / "bandgap_temp.txt", 1)
     if len(temps) != 18 or np.any(vbg < 1.0) or np.any(vbg > 1.4):
         raise BenchError("the bandgap left its operating range over temperature (%.4g to %.4g V)"
@@ -242,73 +207,21 @@ wrdata bandgap_rout.txt v(vbg)
     return values
 
 
-def simulate_filter(sim, vbg):
-    body = """vin vbg 0 dc %.6f ac 1
-xfilter vbg vfilt 0 vref_filter
-.control
-save v(vfilt) i(vin)
-%s
-wrdata filter.txt v(vfilt) i(vin)
-.endc""" % (vbg, AC_SWEEP)
-    sim.run("filter", "vref_filter transfer and input impedance", body, ["filter.txt"], rldo=False)
+def simulate_filter(sim):
+    sim.block("filter")
     freqs, (vfilt, current) = waveform.read_wrdata(sim.workdir / "filter.txt", 2, True)
     return {"freqs": freqs, "transfer": vfilt, "admittance": -current}
 
 
-def simulate_rldo(sim, vfilt, bandgap_current):
-    # VREF is held for AC by 1 F in series with a source, and left free at DC;
-    # the bandgap's supply current is part of its load
-    body = RAIL + ENABLED + BIAS + BANDGAP_DIODE + """
-vfilt vfilt 0 dc %(vfilt).6f ac 0
-vrldo vrect rldo_rail 0
-xrldo rldo_rail 0 enr enrb vfilt ib_ota vref vref_rldo
-badc vref 0 i = %(iload)g * max(min(v(vref) / 1.4, 1), 0)
-ibandgap vref 0 %(bandgap)g
-chold vref hold 1
-vhold hold 0 dc 0 ac 0
-.nodeset v(vref)=1.5
-
-.control
-optran 1 0 1 100n 150u 0
-save v(vref) v(vrect) i(vhold) i(vfilt) i(vrldo) i(vbias)
-op
-let vref_op = v(vref)
-let vrect_op = v(vrect)
-let rldo_rail = i(vrldo)
-let bias_rail = i(vbias)
-echo "vref_op: $&vref_op"
-echo "vrect_op: $&vrect_op"
-echo "rldo_rail: $&rldo_rail"
-echo "bias_rail: $&bias_rail"
-
-* the fallback keeps the state where its transient stopped, so run on and
-* report how far VREF still moves
-tran 100n 10u
-let drift = abs(v(vref)[length(v(vref)) - 1] - v(vref)[0])
-echo "op_drift: $&drift"
-
-alter @vsrc[acmag]=1
-%(ac)s
-wrdata rldo_rail.txt v(vrect) v(vref) i(vhold) i(vfilt)
-alter @vsrc[acmag]=0
-alter @vhold[acmag]=1
-%(ac)s
-wrdata rldo_output.txt v(vrect) v(vref) i(vhold) i(vfilt)
-alter @vhold[acmag]=0
-alter @vfilt[acmag]=1
-%(ac)s
-wrdata rldo_reference.txt v(vrect) v(vref) i(vhold) i(vfilt)
-.endc""" % {"vfilt": vfilt, "iload": ADC_LOAD, "bandgap": bandgap_current, "ac": AC_SWEEP}
-    outputs = ["rldo_rail.txt", "rldo_output.txt", "rldo_reference.txt"]
-    log = sim.run("rldo", "vref_rldo admittances with VREF held", body, outputs)
-    values = echoed(log, ["vref_op", "vrect_op", "rldo_rail", "bias_rail", "op_drift"], "rldo")
+def simulate_rldo(sim):
+    values = sim.block("rldo")
     if abs(values["vref_op"] / VREF_DESIGN - 1) > 0.03:
         raise BenchError("the RLDO does not regulate: VREF is %.4f V" % values["vref_op"])
     if values["op_drift"] > 1e-4:
         raise BenchError("VREF moves by %.3g mV after the operating point" % (values["op_drift"] * 1e3))
 
     # three excitations give each output's response to rail, VREF and VFILT
-    runs = [waveform.read_wrdata(sim.workdir / name, 4, True) for name in outputs]
+    runs = [waveform.read_wrdata(sim.workdir / name, 4, True) for name in WRITTEN["rldo"]]
     freqs = runs[0][0]
     if not all(np.array_equal(freqs, run[0]) for run in runs):
         raise BenchError("the RLDO's AC runs differ in frequency")
@@ -327,37 +240,16 @@ wrdata rldo_reference.txt v(vrect) v(vref) i(vhold) i(vfilt)
     return values
 
 
-def simulate_decap(sim, vref):
-    body = """vd vref 0 dc %.6f ac 1
-xdecap vref 0 vref_decap
-.control
-save i(vd)
-%s
-wrdata decap.txt i(vd)
-.endc""" % (vref, AC_SWEEP)
-    sim.run("decap", "vref_decap admittance", body, ["decap.txt"], rldo=False)
+def simulate_decap(sim):
+    sim.block("decap")
     freqs, (current,) = waveform.read_wrdata(sim.workdir / "decap.txt", 1, True)
     return {"freqs": freqs, "admittance": -current}
 
 
-def simulate_step(sim, vfilt, bandgap_current):
-    body = RAIL + ENABLED + BIAS + BANDGAP_DIODE + """
-vfilt vfilt 0 %(vfilt).6f
-xrldo vrect 0 enr enrb vfilt ib_ota vref vref_rldo
-xdecap vref 0 vref_decap
-badc vref 0 i = %(iload)g * max(min(v(vref) / 1.4, 1), 0)
-ibandgap vref 0 %(bandgap)g
-istep vref 0 pwl(0 0 %(start)g 0 %(end)g %(step)g)
-.nodeset v(vref)=1.5
-
-.control
-optran 1 0 1 100n 150u 0
-save v(vref)
-tran 5n %(stop)g 0 5n
-wrdata rldo_step.txt v(vref)
-.endc""" % {"vfilt": vfilt, "iload": ADC_LOAD, "bandgap": bandgap_current, "start": STEP_TIME, "end": STEP_TIME + 1e-9,
-            "step": LOAD_STEP, "stop": STEP_STOP}
-    sim.run("step", "vref_rldo ADC load step", body, ["rldo_step.txt"])
+def simulate_step(sim):
+    values = sim.block("step")
+    if abs(values["vref_start"] / VREF_DESIGN - 1) > 0.03:
+        raise BenchError("the load step starts with VREF at %.4f V" % values["vref_start"])
     times, (vref,) = waveform.read_wrdata(sim.workdir / "rldo_step.txt", 1)
     return {"times": times, "vref": vref}
 
@@ -367,16 +259,9 @@ def simulate_chain(sim):
     text = (ROOT / "benches" / "psr.sp").read_text().replace("$ROOT", str(ROOT))
     title, body = text.split("\n", 1)
     body = re.sub(r"^\.end\s*\Z", "", body.rstrip() + "\n", flags=re.MULTILINE)
-    log = sim.run("chain", title.strip() + ", whole chain", ".param iload=%g\n" % ADC_LOAD + body, rldo=False)
-    values = {}
-    for line in log.splitlines():
-        match = re.match(r"^(rej_13m56_db|vref_op_v) = (\S+)$", line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    for name in ("rej_13m56_db", "vref_op_v"):
-        if name not in values or not math.isfinite(values[name]):
-            raise BenchError("the whole chain gave no %s" % name)
-    return values
+    deck = "\n".join(["* %s, whole chain" % title.strip(), ".include %s" % sim.header, ".include %s" % sim.netlist,
+                      ".param iload=%g" % ADC_LOAD, body, ".end", ""])
+    return printed(sim.run("chain", deck), ["rej_13m56_db", "vref_op_v"], "the whole chain")
 
 
 # fits
@@ -615,11 +500,15 @@ def main():
 
     bias = simulate_bias(sim)
     bandgap_data = simulate_bandgap(sim)
-    filter_data = simulate_filter(sim, bandgap_data["vbg_op"])
-    rldo_data = simulate_rldo(sim, bandgap_data["vbg_op"], bandgap_data["supply_current"])
+    sim.set_inputs(vbg_op="%.6f" % bandgap_data["vbg_op"], ibandgap="%g" % bandgap_data["supply_current"],
+                   iload="%g" % ADC_LOAD)
+    filter_data = simulate_filter(sim)
+    rldo_data = simulate_rldo(sim)
     rldo_data["vfilt_op"] = bandgap_data["vbg_op"]
-    decap_data = simulate_decap(sim, rldo_data["vref_op"])
-    step_data = simulate_step(sim, bandgap_data["vbg_op"], bandgap_data["supply_current"])
+    sim.set_inputs(vref_op="%.6f" % rldo_data["vref_op"], step_time="%g" % STEP_TIME, load_step="%g" % LOAD_STEP,
+                   step_stop="%g" % STEP_STOP)
+    decap_data = simulate_decap(sim)
+    step_data = simulate_step(sim)
     chain = simulate_chain(sim)
 
     bandgap = fit_bandgap(bandgap_data, corner["temp"])

@@ -611,3 +611,17 @@ Operating point only through the transient fallback
    they were taken out again. Each bench that starts from an operating point
    now runs on for 10 us (the load step uses the 4 us before its edge) and
    refuses the point if VREF still moves by a tenth of its row's budget.
+
+Model's RLDO operating point followed the last digit of VFILT
+   When the model's block simulations became plain decks, VFILT in the RLDO
+   deck came from a parameter, and VREF at its operating point moved from
+   1.49999 to 1.50012 V at tt (2.2 V, 27 C). The same source written as
+   1.23701 instead of 1.237010, or as 1.2370100000001, moved it the same
+   way: source stepping stops anywhere inside ngspice's tolerance, and where
+   it stops depends on the last bit of a source. The 10 us run-on still
+   moved VREF by less than 1 nV, so both points pass the deck's check. In
+   ``signoff sim`` of the model bench (tt, extracted RLDO core, schematic
+   elsewhere) ``fit_step_pct`` went from 0.722 to 0.673 % and
+   ``psr_error_db`` from 0.04927 to 0.04925 dB, and ``ref_error_lsb`` stayed
+   at 0.3321. Two runs of the model are compared at the precision of their
+   fits, not digit by digit.

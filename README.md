@@ -129,6 +129,7 @@ KLayout's Python module (`PYTHON_EXE`).
 | `benches/*.sp`, `benches/loop.py`, `benches/model.py`, `benches/flow.sh`, `benches/logic.sh` | sign-off benches, one per bench name of the limits, and the benches of `benches/crossings.toml`, `benches/extra.toml` and `benches/curves.toml` |
 | `rtl/`, `tb/` | test-mode controller and its Icarus testbenches |
 | `model/`, `benches/model_tb.sv` | real-number SystemVerilog model of the blocks and its testbenches |
+| `benches/model/` | block decks that the `model` bench fits the model to |
 | `benches/blocks/` | block benches used while designing, with their own configurations (`testctl.toml` runs the controller's gate-level netlist) |
 | `tools/tian.py` | loop gain by Tian's double injection on any netlist |
 | `tools/vectfit.py`, `tools/waveform.py` | rational fits of frequency responses, and the measurements on the model's records |
@@ -393,13 +394,41 @@ ADC's 1.5 mA.
 
 | Module | Contents | Parameters from |
 |---|---|---|
-| `vref_bias_model` | start-up delay after EN, bias currents and the bias cell's rail current | transient of the bias cell with ENR stepped |
-| `vref_bandgap_model` | VBG(T) = VBG0 + TC1 (T - T0) + TC2 (T - T0)^2 through the operating point, its response to VREF and to the rail (through its bias current), its output resistance | a DC sweep of temperature, two AC runs and an AC current into VBG |
-| `vref_filter_model` | R and C, with the current of the RLDO's reference input injected into VFILT | AC run of the filter alone |
-| `vref_rldo_model` | output current as a Norton source: shared poles, direct and capacitive terms from the rail, VREF and VFILT, which hold the outer loop (the low poles) and the FVF loop (those near and above 1 MHz); the reference input's gate capacitances to the rail, VREF and VFILT | three AC runs with VREF held by 1 F |
-| `vref_decap_model` | C behind its series R | AC run of the decoupling |
+| `vref_bias_model` | start-up delay after EN, bias currents and the bias cell's rail current | `bias.sp`, a transient of the bias cell with ENR stepped |
+| `vref_bandgap_model` | VBG(T) = VBG0 + TC1 (T - T0) + TC2 (T - T0)^2 through the operating point, its response to VREF and to the rail (through its bias current), its output resistance | `bandgap.sp`, a DC sweep of temperature, two AC runs and an AC current into VBG |
+| `vref_filter_model` | R and C, with the current of the RLDO's reference input injected into VFILT | `filter.sp`, an AC run of the filter alone |
+| `vref_rldo_model` | output current as a Norton source: shared poles, direct and capacitive terms from the rail, VREF and VFILT, which hold the outer loop (the low poles) and the FVF loop (those near and above 1 MHz); the reference input's gate capacitances to the rail, VREF and VFILT | `rldo.sp`, three AC runs with VREF held by 1 F |
+| `vref_decap_model` | C behind its series R | `decap.sp`, an AC run of the decoupling |
 | `zarin_vref_model` | the blocks joined, the rail with its ripple, the neighbour's load and the ADC's load | design values |
 | `vref_poles` | a fitted response: shared poles, direct and capacitive terms | used by the bandgap and the RLDO |
+
+The block simulations are plain ngspice decks in `benches/model/`, which
+`benches/model.py` runs one after the other and fits. Each deck starts with
+its title line and includes the corner's header and cells
+(`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, filled in by the script), and the
+RLDO's decks also include `spice/vref_rldo.spice`. The values that a deck
+takes from the decks before it come from `inputs.spice`, which the script
+writes into its run folder as `.param` lines:
+
+| Parameter | Value | Used by |
+|---|---|---|
+| `vbg_op` | VBG at the operating point of `bandgap.sp` | `filter.sp`, and VFILT in `rldo.sp` and `step.sp` |
+| `ibandgap` | the bandgap's supply current from `bandgap.sp` | `rldo.sp`, `step.sp` |
+| `iload` | the ADC's 1.5 mA | `rldo.sp`, `step.sp` |
+| `vref_op` | VREF at the operating point of `rldo.sp` | `decap.sp` |
+| `step_time`, `load_step`, `step_stop` | the 10 uA ADC load step at 2 us and the 12 us run, as in `model_step_tb` | `step.sp` |
+
+A deck prints its single values as `name = value` lines and writes its
+sweeps and records with `wrdata`. The bench stops on any ngspice error, on
+a value that is missing, printed twice, not a number or not finite, on a
+record that was not written, and on a block outside its operating window
+(a bias cell that did not start by 13 us, VBG outside 1.0 to 1.4 V, VREF
+more than 3 % from 1.5 V in `rldo.sp` or at the start of `step.sp`). Where a block that loads a bias output is left out of a deck,
+its input diode takes that output at its own size (XMO0 of `vref_rldo_aux`
+on IB_OTA, XM8 of `vref_bandgap` on IB_BG). A project test holds each of
+them to its schematic device. The filled decks (`NAME.cir`), their logs
+and records stay in the run folder with the bench's `.spiceinit`, so
+`ngspice -b NAME.cir` there reruns one block alone.
 
 The RLDO's and the bandgap's responses are rational fits by vector fitting,
 with poles shared by the inputs of a block. The RLDO is fitted from 10 Hz to
@@ -418,7 +447,7 @@ testbenches in `benches/model_tb.sv`:
 
 | Testbench | Stimulus | Result |
 |---|---|---|
-| `model_step_tb` | the RLDO and decoupling models alone with VFILT held, the ADC's load stepped by 10 uA | compared with the same step on the transistors, as the worst misfit relative to the largest excursion (`fit_step_pct`) |
+| `model_step_tb` | the RLDO and decoupling models alone with VFILT held, the ADC's load stepped by 10 uA | compared with the same step on the transistors (`step.sp`), as the worst misfit relative to the largest excursion (`fit_step_pct`) |
 | `model_psr_tb` | the whole model, ripple on the source, neighbour at 20 mA, 10 us of settling and 20 us of record | rejection from VRECT to VREF at 13.56 MHz, by least squares against the tone with an offset and a drift (`model_rej_13m56_db`) |
 | `model_record_tb` | ripple, the neighbour's load and the SAR's charge, 100 us of settling and 10 ms of record | VREF at every bit decision and its mean over the record |
 
