@@ -29,6 +29,9 @@ LOAD_STEP = 10e-6
 STEP_TIME = 2e-6
 STEP_STOP = 12e-6
 
+# largest drift of VREF before the step, as a fraction of the step's excursion
+SETTLED = 0.02
+
 # long record: 10 ms after 100 us of settling, 10-bit conversions at 100 kS/s
 RECORD = 10e-3
 RECORD_SETTLE = 100e-6
@@ -251,7 +254,20 @@ def simulate_step(sim):
     if abs(values["vref_start"] / VREF_DESIGN - 1) > 0.03:
         raise BenchError("the load step starts with VREF at %.4f V" % values["vref_start"])
     times, (vref,) = waveform.read_wrdata(sim.workdir / "rldo_step.txt", 1)
+    check_settled(times, vref)
     return {"times": times, "vref": vref}
+
+
+def check_settled(times, vref):
+    """Refuse a step record whose VREF still moves before the step, as from a loose operating point."""
+    before = times < STEP_TIME
+    if not np.any(before) or np.all(before):
+        raise BenchError("the load-step record does not cover its step")
+    drift = np.ptp(vref[before])
+    excursion = np.max(np.abs(vref[~before] - vref[before][-1]))
+    if drift > SETTLED * excursion:
+        raise BenchError("VREF moves by %.3g uV before the load step, over %g of its %.3g uV excursion"
+                         % (drift * 1e6, SETTLED, excursion * 1e6))
 
 
 def simulate_chain(sim):

@@ -2,6 +2,7 @@ import importlib.util
 import pathlib
 import re
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -130,3 +131,26 @@ def test_stand_in_diodes_match_their_schematic_devices(name):
         assert float(instance["as"]) == pytest.approx((fingers + 2) // 2 * unit * 0.29)
         assert float(instance["pd"]) == pytest.approx(2 * ((fingers + 1) // 2) * (unit + 0.29))
         assert float(instance["ps"]) == pytest.approx(2 * ((fingers + 2) // 2) * (unit + 0.29))
+
+
+def step_record(drift):
+    times = np.arange(0, 12e-6, 5e-9)
+    vref = 1.5 + drift * times / 2e-6
+    after = times >= 2e-6
+    vref[after] = 1.5 + drift - 0.6e-3 * (1 - np.exp(-(times[after] - 2e-6) / 1e-6))
+    return times, vref
+
+
+def test_settled_step_record_passes():
+    model.check_settled(*step_record(3e-6))
+
+
+def test_step_record_drifting_before_its_step_fails():
+    with pytest.raises(model.BenchError, match="before the load step"):
+        model.check_settled(*step_record(170e-6))
+
+
+def test_step_record_without_its_step_fails():
+    times, vref = step_record(0)
+    with pytest.raises(model.BenchError, match="does not cover"):
+        model.check_settled(times[times < 2e-6], vref[times < 2e-6])

@@ -37,6 +37,10 @@ chold vref hold 1
 vhold hold 0 dc 0 ac 0
 .nodeset v(vref)=1.5
 
+* at the default reltol, source stepping can stop with VREF 0.3 mV from
+* where it settles
+.options reltol=1e-4
+
 .control
 optran 1 0 1 100n 150u 0
 save v(vref) v(vrect) i(vhold) i(vfilt) i(vrldo) i(vbias)
@@ -51,10 +55,13 @@ echo "rldo_rail = $&rldo_rail"
 echo "bias_rail = $&bias_rail"
 
 * the fallback keeps the state where its transient stopped, so run on and
-* report how far VREF still moves
+* report how far VREF still moves, with the hold released because 1 F would
+* keep VREF where it started
+alter chold 1f
 tran 100n 10u
 let drift = abs(v(vref)[length(v(vref)) - 1] - v(vref)[0])
 echo "op_drift = $&drift"
+alter chold 1
 
 * rail, VREF and VFILT each driven alone
 alter @vsrc[acmag]=1

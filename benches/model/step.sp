@@ -34,6 +34,9 @@ ibandgap vref 0 {ibandgap}
 istep vref 0 pwl(0 0 {step_time} 0 {step_time + 1n} {load_step})
 .nodeset v(vref)=1.5
 
+* at the default reltol, source stepping can stop with VREF 0.3 mV from
+* where it settles, and the record then drifts through the step
+.options reltol=1e-4
 .tran 5n {step_stop} 0 5n
 
 .control
