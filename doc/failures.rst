@@ -612,16 +612,21 @@ Operating point only through the transient fallback
    now runs on for 10 us (the load step uses the 4 us before its edge) and
    refuses the point if VREF still moves by a tenth of its row's budget.
 
-Model's RLDO operating point followed the last digit of VFILT
+Model's operating points stopped short of settling
    When the model's block simulations became plain decks, VFILT in the RLDO
-   deck came from a parameter, and VREF at its operating point moved from
-   1.49999 to 1.50012 V at tt (2.2 V, 27 C). The same source written as
-   1.23701 instead of 1.237010, or as 1.2370100000001, moved it the same
-   way: source stepping stops anywhere inside ngspice's tolerance, and where
-   it stops depends on the last bit of a source. The 10 us run-on still
-   moved VREF by less than 1 nV, so both points pass the deck's check. In
-   ``signoff sim`` of the model bench (tt, extracted RLDO core, schematic
-   elsewhere) ``fit_step_pct`` went from 0.722 to 0.673 % and
-   ``psr_error_db`` from 0.04927 to 0.04925 dB, and ``ref_error_lsb`` stayed
-   at 0.3321. Two runs of the model are compared at the precision of their
-   fits, not digit by digit.
+   deck came from a parameter, and VREF at the RLDO's operating point moved
+   from 1.49999 to 1.50012 V at tt (2.2 V, 27 C). Writing the source as
+   1.23701 instead of 1.237010 did the same, because source stepping stops
+   anywhere inside the default reltol of 1e-3. The deck's 10 us run-on had
+   passed both points, because the 1 F that holds VREF for the AC runs
+   also held it through the run-on. With the hold released, VREF moved by
+   0.27 mV. In the load-step deck the same looseness started VREF 0.3 mV
+   low on the copy with three decoupling units left out, VREF drifted
+   through the step, and ``fit_step_pct`` read 18.9 % where it reads
+   0.9 %. Both decks now take their operating point at reltol 1e-4, the
+   run-on releases the hold, and the bench refuses a step record whose VREF
+   moves by more than 2 % of the step's excursion before the step. At tt
+   the run-on then reads 0.06 uV and ``fit_step_pct`` 0.68 % (0.72 % from
+   the old decks), and the other figures moved by 3e-5 dB or less
+   (``signoff sim`` of the model bench, extracted RLDO core, schematic
+   elsewhere).

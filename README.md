@@ -423,7 +423,12 @@ sweeps and records with `wrdata`. The bench stops on any ngspice error, on
 a value that is missing, printed twice, not a number or not finite, on a
 record that was not written, and on a block outside its operating window
 (a bias cell that did not start by 13 us, VBG outside 1.0 to 1.4 V, VREF
-more than 3 % from 1.5 V in `rldo.sp` or at the start of `step.sp`). Where a block that loads a bias output is left out of a deck,
+more than 3 % from 1.5 V in `rldo.sp` or at the start of `step.sp`). VREF
+must also stay put after its operating point, within 0.1 mV over a 10 us
+run-on in `rldo.sp` and within 2 % of the step's excursion before the step
+in `step.sp`. Both decks take their operating point at a reltol of 1e-4,
+because at the default source stepping can stop with VREF 0.3 mV from
+where it settles. Where a block that loads a bias output is left out of a deck,
 its input diode takes that output at its own size (XMO0 of `vref_rldo_aux`
 on IB_OTA, XM8 of `vref_bandgap` on IB_BG). A project test holds each of
 them to its schematic device. The filled decks (`NAME.cir`), their logs
