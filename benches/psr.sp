@@ -14,22 +14,34 @@ badc vref 0 i = {iload} * max(min(v(vref) / 1.4, 1), 0)
 * holds VREF for the short-circuit injection run, open otherwise
 chold vref 0 1f
 
+* replicas of one finger of MC (drain at F, past the closed switch) and of
+* the fold sink MSK0, on copies of their terminal voltages that load
+* nothing, because the drawn leaves are simulated as their extractions,
+* where devices are renumbered and cannot be probed
+emc_gate mc_gate 0 xh.xdut.xrldo.vset 0 1
+emc_source mc_source 0 vref 0 1
+emc_drain mc_drain 0 xh.xdut.xrldo.f 0 1
+xmc_replica mc_drain mc_gate mc_source mc_source sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=10 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+esink_gate sink_gate 0 xh.xdut.xrldo.bn 0 1
+esink_drain sink_drain 0 xh.xdut.xrldo.f 0 1
+xsink_replica sink_drain sink_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 l=2 w=110 nf=11
++ ad=15.95 as=19.14 pd=132.76 ps=159.28 nrd=0.0026 nrs=0.0026
+
 .control
 * when plain iteration fails, step the sources and then let the fallback run
 * the chain long enough to start; gmin stepping is skipped because it drives
 * the filter's res_xhigh_po so far that its voltage coefficient overflows
 optran 1 0 1 100n 150u 0
-save v(vref) v(vrect) v(xh.xdut.vbg) v(xh.xdut.xrldo.g) v(xh.xdut.xrldo.f) v(xh.xdut.xrldo.bn) @m.xh.xdut.xrldo.xaux.xmlr.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xh.xdut.xrldo.xaux.xmb2.msky130_fd_pr__nfet_g5v0d10v5[gm]
+save v(vref) v(vrect) v(xh.xdut.vbg) v(xh.xdut.xrldo.g) v(xh.xdut.xrldo.f) v(xh.xdut.xrldo.bn) @m.xmc_replica.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xsink_replica.msky130_fd_pr__nfet_g5v0d10v5[gm]
 op
 let vref_op = v(vref)
 let vbg_op = v(xh.xdut.vbg)
 let gate_op = v(xh.xdut.xrldo.g)
 let gate_headroom = v(vrect) - gate_op
 let mc_vsd = vref_op - v(xh.xdut.xrldo.f)
-* mlr is a replica of mc at the same gate and source, so it shares mc's vdsat
-let mc_margin = mc_vsd - abs(@m.xh.xdut.xrldo.xaux.xmlr.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-* the fold sink msk0 (core) mirrors the sink diode mb2 (aux) at 110/4, both 2 um long
-let sink_gm = @m.xh.xdut.xrldo.xaux.xmb2.msky130_fd_pr__nfet_g5v0d10v5[gm] * 27.5
+let mc_margin = mc_vsd - abs(@m.xmc_replica.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let sink_gm = @m.xsink_replica.msky130_fd_pr__nfet_g5v0d10v5[gm]
 echo "vref_op_v = $&vref_op"
 echo "vbg_op_v = $&vbg_op"
 echo "gate_v = $&gate_op"

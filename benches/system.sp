@@ -18,9 +18,11 @@ xh src vrect vdig vdig_drv en_in selbg_in selref_in tpad vref zarin_harness
 bneighbour vrect 0 i = 20m * max(min(v(vrect) / 1.5, 1), 0)
 badc vref 0 i = {iload} * max(min(v(vref) / 1.4, 1), 0)
 
-* gear, because the trapezoidal rule rings on the rail's 1 nH
+* trapezoidal steps, unlike the load-step benches: no edge here excites the
+* rail's 1 nH, and at 5 ns gear damps the ripple tone. At ss, 1.9 V, 0 C,
+* 1.5 mA the rejection read 46.45 dB here and 46.75 dB with gear, against
+* 46.35 dB for both at 1.25 ns
 .tran 1n 80u 0 5n
-.options method=gear
 
 .control
 save v(vref) v(vrect) v(xh.xdut.vbg) v(xh.xdut.vfilt) v(xh.xdut.xbias.yo)
