@@ -12,6 +12,9 @@ ineighbour vrect 0 20m
 vadcon adcon 0 pwl(0 0 5u 0 5.001u 1 45u 1 45.001u 0)
 badc vref 0 i = 1.5m * v(adcon) * max(min(v(vref) / 1.4, 1), 0)
 
+* gear, because the trapezoidal rule rings on the rail's 1 nH after an edge
+.options method=gear
+
 .control
 * when plain iteration fails, let the fallback run the chain long enough to start
 optran 1 1 1 100n 150u 0

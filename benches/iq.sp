@@ -15,8 +15,9 @@ vsck sck_in 0 0
 vsdi sdi_in 0 0
 xh src vrect vdig vdig_drv en_in sck_in sdi_in tpad vref zarin_harness_logic
 
-* the controller's gates make the matrix large, where KLU is faster
-.options klu
+* the controller's gates make the matrix large, where KLU is faster. Gear
+* because the trapezoidal rule rings on the rail's 1 nH at long steps
+.options klu method=gear
 
 .control
 save v(vref) i(vsrc) i(vdig) v(xh.xdut.sel_vbg) v(xh.xdut.sel_vref)

@@ -11,6 +11,9 @@ vsrc src 0 {vdd}
 vtester drive 0 pwl(0 0 2u 0 2.01u 1)
 rtester drive tpad 50
 
+* gear, because the trapezoidal rule rings on the rail's 1 nH after an edge
+.options method=gear
+
 .control
 * when plain iteration fails, let the fallback run the chain long enough to start
 optran 1 1 1 100n 150u 0

@@ -9,6 +9,9 @@ vsrc src 0 {vdd}
 badc vref 0 i = {iload} * max(min(v(vref) / 1.4, 1), 0)
 ineighbour vrect 0 pwl(0 0.4m 5u 0.4m 5.001u 20m 35u 20m 35.001u 0.4m)
 
+* gear, because the trapezoidal rule rings on the rail's 1 nH after an edge
+.options method=gear
+
 .control
 optran 1 1 1 100n 150u 0
 save v(vref) v(vrect)
