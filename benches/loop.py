@@ -132,14 +132,14 @@ def main():
     # point is found once and handed to the sweeps as node-sets
     netlist_text = netlist.read_text()
     found = ngspice(workdir, "operating_point", build_deck(header, netlist_text, tmode, iload, [
-        ".control", "optran 1 1 1 100n 150u 0", "op", "let vref_op = v(vref)",
+        ".control", "optran 1 0 1 100n 150u 0", "op", "let vref_op = v(vref)",
         'echo "vref_op_v = $&vref_op"', "wrnodev nodes.txt", ".endc", ".end"]))
     try:
         starts = nodesets((workdir / "nodes.txt").read_text())
     except (OSError, ValueError) as error:
         raise SystemExit("loop: node values of the operating point: %s" % error)
 
-    control = starts + [".control", "optran 1 1 1 100n 150u 0", "op", "let vref_op = v(vref)",
+    control = starts + [".control", "optran 1 0 1 100n 150u 0", "op", "let vref_op = v(vref)",
                         'echo "vref_op_v = $&vref_op"']
     control += tian.control_lines([(tag, path, net.lower()) for tag, _, net, path, *_ in LOOPS], 0.1, 1e9, 50)
     vref = ngspice(workdir, "loop", build_deck(header, netlist_text, tmode, iload, control + [".endc", ".end"]))
