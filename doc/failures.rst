@@ -631,6 +631,49 @@ Model's operating points stopped short of settling
    (``signoff sim`` of the model bench, extracted RLDO core, schematic
    elsewhere).
 
+Loop bench searched for its operating point seven times
+   Each of the loop bench's six Tian sweeps followed a ``reset``, and every
+   ``ac`` after a reset searches for the operating point from the start:
+   gmin stepping (which always failed), source stepping and, at ss, the
+   150 us transient fallback, seven times a run. The bench took 46 s at tt
+   and 94 s at ss, 1.9 V, 0 C, 1.5 mA. It now finds the point once, writes
+   it with ``wrnodev`` and hands it to a second run as node-sets, from
+   which each sweep converges directly, and it skips gmin stepping. The
+   margins moved by at most 0.1 deg and the runs take 18 and 25 s.
+
+Long steps across the EN pulse on the 1 ms ramp
+   With the 1 ms ramp stepped at up to 2 us, the EN pulse, a behavioural
+   source with 1 ns edges, was crossed in long steps, and at ss, 2.5 V,
+   85 C with late VDIG the run ended with VREF at 1.591 V after a peak of
+   2.47 V. At 1 us steps the same point gives 1.4996 V with a peak of
+   1.577 V, so the 1 ms ramp keeps 1 us. The pulse was also tried as a pwl
+   and as a pulse source, whose corners are breakpoints, and both runs
+   (trapezoidal and gear) had not finished after 200 s, so it stays a
+   behavioural source.
+
+Frame lost with fine steps at rising SCK edges only
+   To save time the test-pad bench's sub-ns steps were kept only after the
+   rising SCK edges. At tt, 2.5 V, 0 C with the pad precharged to 1.5 V the
+   frame then did not load and SEL_VBG never rose, so the steps after the
+   falling edges stay.
+
+Gear damps the ripple tone at 5 ns steps
+   The whole-chain bench read 46.75 dB of 13.56 MHz rejection with gear
+   and 46.45 dB with trapezoidal steps of up to 5 ns at ss, 1.9 V, 0 C,
+   1.5 mA, and 46.36 and 46.35 dB with steps of up to 1.25 ns, so gear
+   overstates the rejection by 0.4 dB at the bench's step. That bench stays
+   trapezoidal, since no edge in it excites the rail's 1 nH, and the
+   benches with load or pad edges use gear.
+
+Probes of the aux leaf lost once it was extracted
+   The psr bench read MC's saturation margin from the limiter's replica
+   MLR and the fold sink's transconductance from MB2, both inside
+   ``vref_rldo_aux``. Once that leaf was drawn and simulated as its
+   extraction its devices were renumbered and the run stopped on the first
+   probe. The bench now carries its own kit replicas of one finger of MC
+   and of MSK0 on voltage-controlled copies of their terminals, which load
+   nothing, so the two figures no longer depend on device names.
+
 RLDO layout
 -----------
 
