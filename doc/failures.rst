@@ -686,14 +686,20 @@ MIM bottom plates too close to the channel
    track. The units now stand 1.45 um above their channel's highest track
    and reach the VSS spine on a metal3 strip of their own.
 
-Extracted resistors simulated another model
-   Magic extracts a resistor by its width (res_high_po_0p35, for example),
-   and the kit's width-specific models give other values than the generic
-   res_high_po and res_xhigh_po that the schematic used: 239 against
-   210 kohm for RZ and 503 against 649 kohm for RBN at tt and 27 C. The
-   schematic now uses the width-specific symbols at lengths that keep the
-   simulated values, so the schematic and the extraction run the same
-   model.
+Resistor units resized on a wrong comparison
+   When RBN, RCAS, RZ and RSA were split into units for drawing, their
+   lengths were set from a comparison that gave the width-specific models
+   (res_high_po_0p35, res_xhigh_po_0p35, which Magic extracts) other values
+   than the generic models of the same size. In the models that signoff
+   loads the two are the same (214.88 kohm for 0.35 by 215 um either way at
+   tt and 27 C), so the new lengths made RZ and RSA 12 % low and RBN and
+   RCAS 29 % high. RZ sets the VSET floor, which fell under 1.25 V at ff,
+   1.9 V, 85 C, 1.5 mA: VREF crossed 1.25 V only 6.3 us after the bias
+   core, VBG overshot by 4.1 %, and the whole-chain bench's floor window
+   came out empty, which voids the point. The units now have the lengths
+   that give the old values in ``signoff sim`` (RZ 4 of 53.02 um, RSA 4 of
+   54.27 um, RBN 2 of 44 um, RCAS 2 of 35 um, each within 0.05 %), and the
+   same point reads a floor of 1.287 V reached 2.4 us after the bias core.
 
 Highest bias current lifted VREF at ss
    The first OTA line current in ``rldo_psr`` was the most that the bias

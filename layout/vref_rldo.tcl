@@ -503,13 +503,13 @@ foreach dummy [list 0 [expr {$divider_units + 1}]] {
 set ceiling [expr {max($ceiling, $vfb + 0.5)}]
 
 # floor, sense filter, sink and cascode filter resistors
-set x [resistor RZ res_high_po_0p35 $x $base 46.63 4]
+set x [resistor RZ res_high_po_0p35 $x $base 53.02 4]
 series RZ Z VSS; body_ring RZ VSS
-set x [resistor RSA res_high_po_0p35 $x $base 47.73 4]
+set x [resistor RSA res_high_po_0p35 $x $base 54.27 4]
 series RSA SA SAF; body_ring RSA VSS
-set x [resistor RBN res_xhigh_po_0p35 $x $base 56.71 2]
+set x [resistor RBN res_xhigh_po_0p35 $x $base 44 2]
 series RBN NBD BN; body_ring RBN VSS
-set x [resistor RCAS res_xhigh_po_0p35 $x $base 45.08 2]
+set x [resistor RCAS res_xhigh_po_0p35 $x $base 35 2]
 series RCAS VCASD VCAS; body_ring RCAS VSS
 close_channel
 

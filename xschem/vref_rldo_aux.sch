@@ -47,8 +47,8 @@ N 1080 340 1120 340 {lab=NBD}
 T {sink reference diode} 1235 420 0 0 0.2 0.2 {}
 N 1120 -30 1400 -30 {lab=NBD}
 C {devices/lab_wire.sym} 1260 -30 0 0 {name=l4 sig_type=std_logic lab=NBD}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 0 0 0 {name=RBN1 L=56.71 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 80 0 0 {name=RBN2 L=56.71 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 0 0 0 {name=RBN1 L=44 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 80 0 0 {name=RBN2 L=44 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1380 80 0 0 {name=l51 sig_type=std_logic lab=VSS}
 N 1400 30 1400 50 {}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l5 sig_type=std_logic lab=VSS}
@@ -89,8 +89,8 @@ T {narrow diode, fold
 node near 0.5 v} 2835 420 0 0 0.2 0.2 {}
 N 2720 -30 3000 -30 {lab=VCASD}
 C {devices/lab_wire.sym} 2860 -30 0 0 {name=l8 sig_type=std_logic lab=VCASD}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3000 0 0 0 {name=RCAS1 L=45.08 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3000 80 0 0 {name=RCAS2 L=45.08 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3000 0 0 0 {name=RCAS1 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3000 80 0 0 {name=RCAS2 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2980 80 0 0 {name=l52 sig_type=std_logic lab=VSS}
 N 3000 30 3000 50 {}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l9 sig_type=std_logic lab=VSS}
@@ -147,10 +147,10 @@ N 5120 130 5120 220 {lab=Z}
 C {devices/lab_wire.sym} 5120 175 1 0 {name=l11 sig_type=std_logic lab=Z}
 T {replica of the clamp
 gate-source drop} 4880 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 5120 250 0 0 {name=RZ1 L=46.63 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 5120 320 0 0 {name=RZ2 L=46.63 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 5120 390 0 0 {name=RZ3 L=46.63 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 5120 460 0 0 {name=RZ4 L=46.63 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5120 250 0 0 {name=RZ1 L=53.02 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5120 320 0 0 {name=RZ2 L=53.02 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5120 390 0 0 {name=RZ3 L=53.02 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5120 460 0 0 {name=RZ4 L=53.02 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 5100 320 0 0 {name=l53 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 5100 390 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 5100 460 0 0 {name=l55 sig_type=std_logic lab=VSS}
@@ -161,7 +161,7 @@ C {devices/lab_pin.sym} 5100 250 0 0 {name=l12 sig_type=std_logic lab=VSS}
 N 5120 490 5120 500 {lab=VSS}
 T {sets the floor, dc
 current so high_po,
-210 k in four units} 4880 280 0 0 0.2 0.2 {}
+215 k in four units} 4880 280 0 0 0.2 0.2 {}
 N 5120 -100 5420 -100 {lab=GFL}
 N 5420 -100 5820 -100 {lab=GFL}
 N 5820 -100 6180 -100 {lab=GFL}
@@ -288,10 +288,10 @@ T {weak vref discharge
 while disabled} 11035 420 0 0 0.2 0.2 {}
 N 11250 -150 11400 -150 {lab=SA}
 N 11400 -150 11400 -140 {lab=SA}
-C {sky130_fd_pr/res_high_po_0p35.sym} 11400 -110 0 0 {name=RSA1 L=47.73 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 11400 -40 0 0 {name=RSA2 L=47.73 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 11400 30 0 0 {name=RSA3 L=47.73 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 11400 100 0 0 {name=RSA4 L=47.73 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 11400 -110 0 0 {name=RSA1 L=54.27 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 11400 -40 0 0 {name=RSA2 L=54.27 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 11400 30 0 0 {name=RSA3 L=54.27 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 11400 100 0 0 {name=RSA4 L=54.27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 11380 -110 0 0 {name=l56 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 11380 -40 0 0 {name=l57 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 11380 100 0 0 {name=l58 sig_type=std_logic lab=VSS}
@@ -299,7 +299,7 @@ N 11400 -80 11400 -70 {}
 N 11400 -10 11400 0 {}
 N 11400 60 11400 70 {}
 C {devices/lab_pin.sym} 11380 30 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {adaptive sink gate filter, 215 k
+T {adaptive sink gate filter, 220 k
 in four units. high_po, because
 xhigh_po fell into a false operating
 point (saf near -1.3 kv) on the rail

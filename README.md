@@ -174,18 +174,18 @@ plates merged on metal3.
 
 Sizes that could not be drawn as they were simulated were changed in the
 schematic as follows. Magic extracts the width-specific resistor models,
-which give other values than the generic model at the same size, so RBN,
-RCAS, RZ and RSA were given the lengths that keep their values at tt and
-27 C and split into units of about 50 um, joined on metal1. The divider
-units are 0.69 by 61 um, a width that the generator draws, which halves the
-divider's current.
+so the schematic uses them too. RBN, RCAS, RZ and RSA are split into
+series units of 35 to 55 um, joined on metal1, whose lengths keep the old
+values in `signoff sim` at tt and 27 C. The divider units are 0.69 by
+61 um, a width that the generator draws, which halves the divider's
+current.
 
 | Device | Was | Drawn | Value |
 |---|---|---|---|
-| RBN | res_xhigh_po 0.35/88 um | 2 units of res_xhigh_po_0p35, L 56.71 um | 649 kohm |
-| RCAS | res_xhigh_po 0.35/70 um | 2 units of res_xhigh_po_0p35, L 45.08 um | 516 kohm |
-| RZ | res_high_po 0.35/215 um | 4 units of res_high_po_0p35, L 46.63 um | 210 kohm |
-| RSA | res_high_po 0.35/220 um | 4 units of res_high_po_0p35, L 47.73 um | 215 kohm |
+| RBN | res_xhigh_po 0.35/88 um | 2 units of res_xhigh_po_0p35, L 44 um | 649 kohm |
+| RCAS | res_xhigh_po 0.35/70 um | 2 units of res_xhigh_po_0p35, L 35 um | 516 kohm |
+| RZ | res_high_po 0.35/215 um | 4 units of res_high_po_0p35, L 53.02 um | 215 kohm |
+| RSA | res_high_po 0.35/220 um | 4 units of res_high_po_0p35, L 54.27 um | 220 kohm |
 | RD1 to RD40 | res_high_po 1/44 um | res_high_po_0p69, L 61 um | 30.4 kohm each, 1.23 uA at 1.5 V |
 | CBN, CCAS | 32 by 32 um | 2 units of 30 by 17 um | 2.076 pF against 2.072 pF |
 | CSA | 70.7 by 70.7 um | 6 units of 30 by 27.55 um | 10.049 pF against 10.051 pF |
