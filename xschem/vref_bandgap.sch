@@ -43,21 +43,46 @@ N 320 300 380 300 {lab=NBIAS}
 C {devices/lab_pin.sym} 380 300 0 1 {name=l1 sig_type=std_logic lab=NBIAS}
 T {tail reference,
 same unit as m5} 430 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -450 0 0 {name=M12 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -450 0 0 {name=M12 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 680 -450 0 0 {name=l2 sig_type=std_logic lab=VBG}
 N 720 -600 720 -480 {lab=VREF}
 N 720 -450 800 -450 {lab=VREF}
 N 800 -450 800 -600 {lab=VREF}
-N 720 -420 720 170 {lab=SU}
-T {weak, off once
-vbg is up} 740 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=M13 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 680 200 0 0 {name=l3 sig_type=std_logic lab=INP}
-N 720 230 720 600 {lab=VSS}
+N 720 -420 720 -360 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -330 0 0 {name=M17 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 680 -330 0 0 {name=l33 sig_type=std_logic lab=VBG}
+N 720 -330 800 -330 {lab=VREF}
+N 800 -330 800 -450 {lab=VREF}
+N 720 -300 720 170 {lab=SU}
+T {lvt pull-up, two in series
+for low leakage: su stays up
+while vbg is under about 0.62 v
+(ss, 0 c, vref on its 1.3 v floor)
+and is off at the working vbg} 830 -430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=M13 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 200 0 0 {name=l3 sig_type=std_logic lab=VBG}
+N 720 230 720 260 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 290 0 0 {name=M18 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 290 0 0 {name=l34 sig_type=std_logic lab=VBG}
+N 720 320 720 350 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 380 0 0 {name=M21 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 380 0 0 {name=l35 sig_type=std_logic lab=VBG}
+N 720 410 720 440 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 470 0 0 {name=M22 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 470 0 0 {name=l36 sig_type=std_logic lab=VBG}
+N 720 500 720 600 {lab=VSS}
 N 720 200 800 200 {lab=VSS}
-N 800 200 800 600 {lab=VSS}
-T {releases once the
-unit diode conducts} 810 260 0 0 0.2 0.2 {}
+N 720 290 800 290 {lab=VSS}
+N 720 380 800 380 {lab=VSS}
+N 720 470 800 470 {lab=VSS}
+N 800 200 800 290 {lab=VSS}
+N 800 290 800 380 {lab=VSS}
+N 800 380 800 470 {lab=VSS}
+N 800 470 800 600 {lab=VSS}
+T {weak pull-down on vbg,
+four in series; releases su
+only where the core gives the
+pair several mv against its offset} 810 230 0 0 0.2 0.2 {}
 N 720 0 900 0 {lab=SU}
 N 900 0 900 200 {lab=SU}
 N 900 200 930 200 {lab=SU}
