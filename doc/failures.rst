@@ -409,6 +409,83 @@ Start-up overshoot of VBG (attempt 6)
    and moved VBG down by 2.3 mV. The sinks of attempt 2 added to attempt 5
    moved VBG up by 0.7 mV and left the peak within 0.1 mV.
 
+Bandgap held in its low state after source stepping
+   In the accuracy bench with 100 samples of seed 11, sample 110005 at ss
+   and ff, 1.9 V, 0 C read VBG of 0.47 and 0.41 V and VREF of 1.428 and
+   1.350 V. Source stepping had ended with the core nearly off and VREF on
+   the RLDO floor, and VREF moved by only 0.012 mV in the 10 us run-on. The
+   same sample started normally from 10 us and 1 ms rail ramps, and a
+   longer run-on left the low state only after about 32 us.
+
+   The start-up released SU once M13, with its gate on INP, won against the
+   weak M12. With VREF on its floor that happened at a VBG of about 0.42 to
+   0.48 V. While the core carries almost no current, VBG, INP and INN sit
+   together, and at 0 C the core gives the amplifier only 0.04 mV at a VBG
+   of 0.475 V and 0.6 mV at 0.55 V, against an input offset of up to about
+   1 mV, so a sample whose offset holds OUT1 up keeps M7 off. In the chain
+   SU stood part way up (0.61 and 0.58 V). There M11 and M19, of equal size
+   on the same gate, limit their own currents, and the hold current that M4
+   returns into OUT1 cancels the kick, because the 3 to 1 ratio of the
+   current-limited kick only holds with SU fully up. With VREF steady on the
+   floor, C8 and C1 keep OUT1 where it is, and the few nA that were left
+   moved it by tens of mV in tens of us.
+
+   The detector now watches VBG alone. Its pull-up is two pfet_01v8_lvt of
+   W 0.42 um and L 8 um in series, and its pull-down four nfet_01v8 of the
+   same size in series. SU stays at VREF, with kick and hold both limited by
+   their sinks, until VBG reaches 0.63 to 0.76 V (ss and ff, 0 and 85 C,
+   VREF of 1.3 to 1.45 V, VBG forced in a dc sweep), where the core gives
+   the amplifier at least 8 mV at 0 C. At the working VBG the pull-up has
+   0.26 V of gate drive at VREF of 1.5 V and SU sits below 2 mV. Its
+   leakage adds 3 nA to the bandgap's current at ff, 85 C and 1 nA at tt,
+   85 C (``bg_op``).
+
+   ``bg_low`` solves the operating point with VBG held at 0.40 to 0.60 V
+   and OUT1 at 0.9 V, VREF at 1.3 V, lets both go and prints the longest
+   time for VBG to reach 1.1 V (nan if it stays low for the 60 us run).
+
+   .. list-table:: ``bg_low``, ``leave_us`` (signoff sim, schematic)
+      :header-rows: 1
+
+      * - Corner
+        - 0 C, before
+        - 0 C, after
+        - 27 C, before
+        - 27 C, after
+        - 85 C, before
+        - 85 C, after
+      * - tt
+        - nan
+        - 2.00
+        - 54.5
+        - 1.87
+        - 15.5
+        - 1.73
+      * - ss
+        - nan
+        - 2.13
+        - nan
+        - 2.03
+        - 22.8
+        - 1.92
+      * - ff
+        - nan
+        - 1.79
+        - nan
+        - 1.71
+        - 10.9
+        - 1.53
+
+   The rest of the start-up moved little. ``bg_ramp`` with a 1 us ramp
+   reaches 1.22 V 1.9 to 2.1 us after the ramp instead of 2.2 to 2.5 us,
+   with overshoots within 0.07 percentage points of the old ones. The
+   ``system`` bench gave 1.34 % of VBG overshoot at ff, 2.5 V, 0 C (1.37 %
+   before) and 0.098 % of settling error at ss, 1.9 V, 0 C, 1.5 mA
+   (0.129 % before). The eight gates on VBG cost the bandgap loop
+   0.1 degree, 74.30 against 74.41 at ff, 2.5 V, 85 C, 1.5 mA (``loop``
+   over the 16 points at ff). Both chain benches ran with the extracted
+   RLDO core.
+
 Bias, level shifter and test mux
 --------------------------------
 
@@ -611,3 +688,56 @@ Operating point only through the transient fallback
    they were taken out again. Each bench that starts from an operating point
    now runs on for 10 us (the load step uses the 4 us before its edge) and
    refuses the point if VREF still moves by a tenth of its row's budget.
+
+Accuracy and drift accepted the bandgap's low state
+   The run-on checked only how far VREF moved, and with the bandgap in its
+   low state VREF sits still on the RLDO floor (0.012 mV for sample 110005
+   above, against 4.5 mV). Both benches now also refuse a point whose VBG is
+   outside 1.17 to 1.31 V, which the low state cannot meet, and run that
+   sample or temperature again in the same ngspice run from a 10 us rail
+   ramp for 70 us. ``alterparam`` and ``reset`` keep the sample's mismatch.
+   The restarted point is read where the run ends and checked over its last
+   10 us, and prints nan if it fails again. ``ramp_start`` (accuracy) and
+   ``ramp_starts`` (drift, a count) say whether the ramp was used. With the
+   old bandgap, sample 110005 at ss and ff, 1.9 V, 0 C then read VBG of
+   1.2321 and 1.2336 V and VREF of 1.4977 and 1.4988 V from its ramp. With
+   the new bandgap none of the 200 runs of seed 11 at those two points
+   needed the ramp (VBG 1.2222 to 1.2464 V), and the row read 1.4775 V at
+   mean minus 3 sigma at ss (signoff sim, schematic bandgap, extracted RLDO
+   core). A control flag in the bench had to be a shell variable, because
+   the vectors made before ``reset`` are gone after it.
+
+Accuracy and drift cost
+   The two benches took about 41 CPU-minutes of a sign-off run (360
+   accuracy samples at about 4.8 s, 12 drift runs at about 1 minute). Most
+   of it is the operating point. The 10 us run-on took steps of 100 ns
+   (about 214 iterations) and now takes steps of up to 1 us (about 40).
+   ngspice's transient fallback keeps its 60 us but takes steps of 500 ns
+   instead of 100 ns, and the accuracy bench skips the first Newton
+   iteration, which did not converge on the chain in any run. A 40 us
+   fallback left VREF moving by 0.69 mV in the run-on at ss and was not
+   kept. Every point, sample and check stays. Paired runs of the old and
+   new benches on the same netlist (signoff sim, two runs at a time on a
+   shared machine) gave:
+
+   .. list-table:: CPU seconds per run
+      :header-rows: 1
+
+      * - Bench, runs
+        - Before
+        - After
+      * - accuracy, 3 samples at the 12 points (two pairs)
+        - 5.7 and 7.6
+        - 5.0 and 5.1
+      * - drift, the 12 points (two pairs)
+        - 61.7 and 66.4
+        - 52.3 and 50.8
+
+   The accuracy runs needed 1932 Newton iterations each instead of 2521,
+   and their VREF agreed within 10 uV. The drift figures agreed to the
+   printed digit at all 12 points. What remains is source stepping, 670
+   to 1800 iterations where it converges and 3300 to 4800 where it fails
+   and the transient fallback runs (mostly at ss). Node-sets on 22 nodes of the
+   bias, bandgap and RLDO, an iteration limit (``itl1``) of 300, and a
+   transient operating point with a 10 us supply ramp in place of source
+   stepping were tried and did not reduce it.

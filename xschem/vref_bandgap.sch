@@ -54,11 +54,11 @@ C {devices/lab_pin.sym} 680 -330 0 0 {name=l33 sig_type=std_logic lab=VBG}
 N 720 -330 800 -330 {lab=VREF}
 N 800 -330 800 -450 {lab=VREF}
 N 720 -300 720 170 {lab=SU}
-T {lvt pull-up, two in series
-for low leakage: su stays up
-while vbg is under about 0.62 v
-(ss, 0 c, vref on its 1.3 v floor)
-and is off at the working vbg} 830 -430 0 0 0.2 0.2 {}
+T {lvt pull-up, two of l 8 in series
+for low leakage: su stays at vref
+while vbg is under 0.63 v (ss, 0 c,
+vref on a 1.3 v floor), off at the
+working vbg} 830 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=M13 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l3 sig_type=std_logic lab=VBG}
 N 720 230 720 260 {}

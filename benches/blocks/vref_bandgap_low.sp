@@ -46,17 +46,24 @@ foreach vbg_start 0.40 0.45 0.50 0.55 0.60
   end
 end
 
-* start-up released and the core settled at the end of the last run
+* start-up released and the core settled at the end of the last run; a
+* failed measure leaves its impossible start value and prints nan
 let vbg_end = 0
 let su_end = 10
-let iavg = 0
+let iavg = 1
 meas tran vbg_end avg v(vbg) from=55u to=60u
 meas tran su_end max v(xdut.su) from=55u to=60u
 meas tran iavg avg i(vsup) from=55u to=60u
 let isup_ua = -iavg * 1e6
-echo "vbg_end_v = $&vbg_end"
-echo "su_end_v = $&su_end"
-echo "isup_end_ua = $&isup_ua"
+if (vbg_end gt 0) & (su_end lt 10) & (iavg lt 0)
+  echo "vbg_end_v = $&vbg_end"
+  echo "su_end_v = $&su_end"
+  echo "isup_end_ua = $&isup_ua"
+else
+  echo "vbg_end_v = nan"
+  echo "su_end_v = nan"
+  echo "isup_end_ua = nan"
+end
 if $stuck
   echo "leave_us = nan"
 else

@@ -203,7 +203,12 @@ Benches that start from an operating point give ngspice a node-set guess of
 the started chain and print nan when VREF is out of range. Where ngspice
 reaches that point only through its transient fallback (at ss), the bench
 runs on for 10 us and refuses the point if VREF still moves by a tenth of
-its row's budget (`op_drift_mv`). The chain's own start-up from a dead rail
+its row's budget (`op_drift_mv`). The accuracy and drift benches also
+refuse a point whose VBG lies outside 1.17 to 1.31 V, because source
+stepping can end with the bandgap in its low state (VBG near 0.45 V, VREF on
+the RLDO floor), and start that sample or temperature again from a 10 us
+rail ramp in the same ngspice run, so a sample keeps its mismatch
+(`ramp_start`, `ramp_starts`). The chain's own start-up from a dead rail
 is judged by the `ramps` and `system` benches. The `testpad` and `iq`
 benches, which carry the controller's gates, start from a 10 us rail ramp
 instead, because the operating point of the whole top failed in gmin and
@@ -272,7 +277,9 @@ VREF reaches 1.25 V 1.6 to 4.0 us after the bias core starts and sits at
 sit under 1.30 V, and three with the 1.5 mA load take 3.0 to 4.0 us. The
 bandgap starts on that floor with a current-limited kick, its load mirror
 held at its bias while the kick runs and its output gate coupled to VREF,
-so VBG no longer follows VREF up while it ramps. VBG overshoots by 0.44 to
+so VBG no longer follows VREF up while it ramps. The kick stays on until VBG
+itself reaches 0.63 to 0.76 V, where the core's error signal is several mV
+above the amplifier's offset. VBG overshoots by 0.44 to
 1.37 % (worst at ff, 2.5 V, 0 C, no load), when VREF turns upward near its
 floor faster than the bandgap loop can follow. Settling stays at 0.13 % or
 less. The floor and the overshoot miss the aims of 1.30 to 1.45 V within
