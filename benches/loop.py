@@ -102,10 +102,14 @@ def ngspice(workdir, name, deck):
     (workdir / (name + ".log")).write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise SystemExit("loop: ngspice failed, see %s.log" % name)
+    values = {}
     for line in run.stdout.splitlines():
-        if line.startswith("vref_op_v = "):
-            return float(line.split("=")[1])
-    raise SystemExit("loop: no operating point in %s.log" % name)
+        for key in ("vref_op_v", "vbg_op_v"):
+            if line.startswith(key + " = "):
+                values[key] = float(line.split("=")[1])
+    if len(values) != 2:
+        raise SystemExit("loop: no operating point in %s.log" % name)
+    return values["vref_op_v"], values["vbg_op_v"]
 
 
 def main():
@@ -131,24 +135,26 @@ def main():
     # which at ss and ff ends in the transient fallback each time, so the
     # point is found once and handed to the sweeps as node-sets
     netlist_text = netlist.read_text()
-    found = ngspice(workdir, "operating_point", build_deck(header, netlist_text, tmode, iload, [
-        ".control", "optran 1 0 1 100n 150u 0", "op", "let vref_op = v(vref)",
-        'echo "vref_op_v = $&vref_op"', "wrnodev nodes.txt", ".endc", ".end"]))
+    found, vbg = ngspice(workdir, "operating_point", build_deck(header, netlist_text, tmode, iload, [
+        ".control", "optran 1 0 1 100n 150u 0", "op", "let vref_op = v(vref)", "let vbg_op = v(xh.xdut.vbg)",
+        'echo "vref_op_v = $&vref_op"', 'echo "vbg_op_v = $&vbg_op"', "wrnodev nodes.txt", ".endc", ".end"]))
     try:
         starts = nodesets((workdir / "nodes.txt").read_text())
     except (OSError, ValueError) as error:
         raise SystemExit("loop: node values of the operating point: %s" % error)
 
     control = starts + [".control", "optran 1 0 1 100n 150u 0", "op", "let vref_op = v(vref)",
-                        'echo "vref_op_v = $&vref_op"']
+                        "let vbg_op = v(xh.xdut.vbg)", 'echo "vref_op_v = $&vref_op"', 'echo "vbg_op_v = $&vbg_op"']
     control += tian.control_lines([(tag, path, net.lower()) for tag, _, net, path, *_ in LOOPS], 0.1, 1e9, 50)
-    vref = ngspice(workdir, "loop", build_deck(header, netlist_text, tmode, iload, control + [".endc", ".end"]))
+    vref, vbg = ngspice(workdir, "loop", build_deck(header, netlist_text, tmode, iload, control + [".endc", ".end"]))
     shift = abs(vref - found) * 1000
     print("vref_op_v = %.6g" % vref)
+    print("vbg_op_v = %.6g" % vbg)
     print("op_shift_mv = %.3g" % shift)
 
-    # the sweeps must start from the point that was found, within 0.1 mV
-    regulating = abs(vref / 1.5 - 1) < 0.03 and shift < 0.1
+    # the sweeps must start from the point that was found, within 0.1 mV,
+    # with the bandgap in its working state and not the low one near 0.4 V
+    regulating = abs(vref / 1.5 - 1) < 0.03 and shift < 0.1 and 1.17 < vbg < 1.31
 
     for tag, *_ in LOOPS:
         freqs, gains = tian.loop_gain_from_files(workdir / ("tian_v_%s.txt" % tag),
