@@ -9,8 +9,11 @@ as netlists and waveforms (cases F1 to F10), and the RLDO change that
 followed was reviewed before it was built by a reviewer who had only the
 specification, the plan and the proposed change (cases C1 to C7). Cases L1
 to L7 were found while the model, the controller and its flow were built
-and joined to the circuit. Every
-fault below changed the plan, the circuit or a bench, and each names the
+and joined to the circuit. Cases G1 to G8 come from a reading of the drawn
+RLDO core, the model and the controller at their landing: a sign-off run
+on a clean clone, the netlists of the RLDO's two leaves, the layout script
+and its picture, the datasheet's curves and the CPU time of each bench.
+Every fault below changed the plan, the circuit or a bench, and each names the
 row or printed figure that covers it. Where that figure is still missed it
 is listed in ``signoff/pending``.
 
@@ -410,3 +413,88 @@ is listed in ``signoff/pending``.
      - ``testpad`` and ``iq`` start from a 10 us rail ramp, whose operating
        point has the rail at 0 V, and measure once the chain has settled.
      - ``test_pad`` and ``quiescent`` at every point of their rows
+   * - G1
+     - ``rldo_psr``, the RLDO's own analog row, instantiated the level
+       shifter, bias, filter, decoupling and the RLDO's schematic leaf, none
+       of them drawn, so signoff judged it "met on the schematic" whatever
+       its figure, and the row stood pending as a fault of the command.
+     - high
+     - ``vref_rldo_aux`` is drawn as a second leaf by the same Magic script
+       as the core. The bench feeds the RLDO from sources with real
+       impedances (rail through 1 ohm and 1 nH with the neighbour, ENR and
+       ENRB through the level shifter's output resistance, IB_OTA as a
+       Norton source with the bias cell's current, output resistance and
+       ripple, VFILT through the filter's devices) and loads VREF with the
+       decoupling's devices and the ADC.
+     - ``signoff run signoff/vref_rldo.toml`` (DRC, LVS, extraction,
+       ``rldo_rejection_13m56`` at 24 points, the MC well fault)
+   * - G2
+     - Sign-off took 35 min on a quiet 8-core machine against an aim of
+       about 30, most of it in ``ramps``, ``loop``, ``testpad``, ``system``
+       and ``accuracy``.
+     - medium
+     - ``loop`` finds its operating point once and starts its six sweeps
+       from it as node-sets, ``ramps`` ends at its settling point when
+       there is no EN pulse and takes longer steps on the 1 us ramp,
+       ``testpad`` takes longer steps outside its frame, and ``accuracy``
+       and ``drift`` take longer steps in their run-on and fallback. No
+       point, sample or fault was dropped.
+     - the CI run's time and each bench's CPU share in the README
+   * - G3
+     - Quiescent current was 114.09 uA at tt, 2.5 V, 85 C against 120 uA,
+       4.9 % of margin.
+     - medium
+     - The OTA's tail halves with its output mirror at 1:2, so its
+       transconductance and slew stay. The sense copy runs at half of MD's
+       current with its sink mirrored 2:1, and the divider's units have
+       twice the resistance.
+     - ``quiescent`` at tt, and the datasheet's current budget from the
+       ``budget`` bench
+   * - G4
+     - The datasheet gave "transistors" as the source of every circuit
+       figure.
+     - low
+     - The source column names what was extracted and what was a
+       schematic for each row.
+     - the datasheet's table against the run that it cites
+   * - G5
+     - ``rldo_psr`` reached its operating point through the transient
+       fallback without checking how far VREF still moved.
+     - low
+     - The bench runs on for 10 us, prints ``op_drift_mv`` and refuses a
+       point that moved by more than 1 mV.
+     - ``rldo_rejection_13m56`` at every point
+   * - G6
+     - The model bench wrote its block simulations as SPICE inside Python
+       strings.
+     - low
+     - The six block simulations are plain decks in ``benches/model/``,
+       which the script fills from ``$SIGNOFF_HEADER`` and
+       ``$SIGNOFF_NETLIST``.
+     - ``model_agreement`` and ``reference_error`` at every corner,
+       ``tests/test_model_decks.py``
+   * - G7
+     - The trapezoidal rule rang on the rail's 1 nH after the neighbour's
+       edge in ``loadstep``, 9.5 mV on the rail at ss, and added about
+       0.015 mV to the disturbance.
+     - low
+     - The benches with load, enable or pad edges integrate with gear.
+       ``loadstep`` prints the rail's ringing late in the 20 mA level:
+       16.2 mV with trapezoidal steps and none with gear at ss, 1.9 V, 0 C,
+       1.5 mA, where the disturbance reads 0.789 instead of 0.805 mV. The
+       whole-chain bench, which has no edge, stays trapezoidal, because at
+       its 5 ns steps gear reads the ripple tone 0.4 dB high.
+     - ``load_step`` at every point
+   * - G8
+     - Source stepping could leave the bandgap in a low state (VBG near
+       0.4 V) that the accuracy and drift benches accepted, and the
+       bandgap took about 32 us to leave it.
+     - medium
+     - The start-up detector watches VBG alone and holds the kick until
+       VBG passes 0.63 to 0.76 V, where the core has enough gain to leave
+       the low state. ``accuracy`` and ``drift`` refuse a VBG outside 1.17
+       to 1.31 V and start such a point from a 10 us rail ramp in the same
+       run, and ``loop`` refuses it.
+     - ``bg_low`` (the low state is left in 1.5 to 2.1 us at every corner),
+       ``untrimmed_accuracy`` and ``drift``, and 100 samples of seed 11 at
+       ss and ff, 1.9 V, 0 C
