@@ -359,12 +359,25 @@ Rail connection
 
 ADC load
    The rows hold with the ADC's 1.5 mA either drawn steadily or not at
-   all. Switching the whole 1.5 mA onto VREF at once dips it by
-   101 to 104 mV and switching it off overshoots by 65 to 76 mV, with
-   up to 14.3 us to come back within half an LSB (``make extra``,
-   2026-12-22, commit 5b4f381, extracted RLDO core). The SAR should
-   therefore keep its reference load drawn, or
-   enable it at least 30 us before the first conversion. Charge drawn by
+   all. Switching the whole 1.5 mA onto VREF with a 1 ns edge, with the
+   neighbour at 20 mA, gives the figures below (``make extra``,
+   2026-12-23, commit 510d129, both RLDO leaves extracted, other cells
+   schematic). Recovery is the time until VREF stays within half an LSB
+   (0.73 mV) of its settled value.
+
+   ================ ====== ========= ========= ===========
+   Corner           Dip    Recovery  Overshoot Recovery
+                           after on            after off
+   ================ ====== ========= ========= ===========
+   tt, 2.2 V, 27 C  108 mV 12.4 us   69 mV     9.8 us
+   ss, 1.9 V, 0 C   110 mV 13.5 us   77 mV     12.3 us
+   ff, 2.5 V, 85 C  110 mV 10.9 us   66 mV     7.8 us
+   ================ ====== ========= ========= ===========
+
+   The SAR should therefore keep its reference load drawn. Where it
+   switches the load, it must enable it at least 20 us before its first
+   conversion and convert no sooner than 20 us after disabling it, which
+   leaves 6.5 and 7.7 us of margin at the slowest corner. Charge drawn by
    the DAC at the bit decisions is covered by the reference-error row.
 
 Start-up
