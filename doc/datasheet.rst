@@ -266,6 +266,41 @@ The floor and the overshoot miss the aims of the design (a floor within
 about 3 us between 1.30 and 1.45 V, at most 1 % of overshoot) at some
 points and are listed as open items. The settling row absorbs both.
 
+Supply current
+--------------
+
+The current that each block draws from VRECT (and VDIG for the controller)
+with EN high, the test mode off and no ADC load, from ``signoff sim
+benches/extra.toml budget`` at tt (``make extra``, commit 510d129, both
+RLDO leaves extracted, other cells schematic). The bench starts the chain
+from a 10 us rail ramp and averages from 80 to 90 us, as the quiescent
+bench does, with an ammeter in each block's supply. The bandgap and the
+decoupling are supplied from VREF, so their current passes through the
+RLDO's pass device, and the RLDO's share below leaves it out. The RLDO's
+share includes the currents that the bias cell sinks from its OTA line and
+the mirrors of that line.
+
+=================================== =============== ===============
+Block                               2.2 V, 27 C     2.5 V, 85 C
+=================================== =============== ===============
+vref_bias                           3.01 uA         3.49 uA
+vref_lshift, three                  0.36 uA         0.49 uA
+vref_bandgap                        9.81 uA         11.36 uA
+vref_rldo                           76.54 uA        90.80 uA
+vref_decap, leakage                 under 0.1 nA    under 0.1 nA
+vref_testmux                        under 0.1 nA    under 0.1 nA
+vref_testctl, from VDIG             1.1 nA          6.0 nA
+total                               89.72 uA        106.15 uA
+=================================== =============== ===============
+
+Within the RLDO at 2.5 V and 85 C, the control device MC carries 60.2 uA,
+set by its fold sink for the FVF loop's transconductance. The diode MD and
+the sense copy MS carry 8.1 uA together, the OTA 5.5 uA, the limiter
+7.8 uA, the mirrors of the OTA line 5.7 uA, the floor's reference leg
+2.3 uA and the divider 1.2 uA. These are device currents read from a copy
+of the bench run on the schematic leaves, whose RLDO total (102.17 uA with
+the VREF loads) agrees with the extracted one within 0.01 uA.
+
 Noise
 -----
 
