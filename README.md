@@ -217,14 +217,16 @@ each.
 
 ## Design notes
 
-The RLDO is split into the drawn core `vref_rldo_core` (OTA, compensation
-capacitor and FVF stage) and the schematic leaf `vref_rldo_aux` (bias
-lines, VSET floor, limiter, enable pull-downs, sense filter and divider),
-joined in `spice/vref_rldo.spice`. The pass device MP is 4000/2.5 um,
-mirrored 1:16 from the diode MD (200/2 um) on the pass gate. A sense copy of
-MD at 0.97 of its size feeds the fold sink, so MC keeps most of its current
-at full load while that positive feedback stays 3 % under a loop gain of 1.
-MC sits in its own n-well tied to VREF. The fold sink, its cascode and the
+The RLDO is split into two drawn leaves, `vref_rldo_core` (OTA,
+compensation capacitor and FVF stage) and `vref_rldo_aux` (bias lines,
+VSET floor, limiter, enable pull-downs, sense filter and divider), joined
+in `spice/vref_rldo.spice`. The OTA's tail carries 3.7 uA and its output
+mirror is 1:2, so each output branch carries 0.93 uA. The pass device MP
+is 4000/2.5 um, mirrored 1:16 from the diode MD (200/2 um) on the pass
+gate. A sense copy of MD at half its size (97/2 um), mirrored 2:1 into the
+fold, feeds the fold sink, so MC keeps most of its current at full load
+while that positive feedback stays 3 % under a loop gain of 1. MC sits in
+its own n-well tied to VREF. The fold sink, its cascode and the
 VSET floor take their current from the OTA's bias line through one RC filter
 each, so the fold works as soon as the bias core starts. The limiter is the
 start-up and slew path of the pass device. A 1:25 replica of MC, mirrored
@@ -267,56 +269,58 @@ finished there.
 ## Rejection by band
 
 `signoff sim benches/extra.toml bands --corner tt --at iload=1.5m` (`make
-extra`, 2026-12-22, commit 5b4f381, extracted RLDO core, tt, 2.2 V, 27 C,
-1.5 mA) takes the outer loop out by holding VSET with 1 F, and then the
-FVF loop as well by holding the pass gate to the rail. The rail-to-VREF
-rejection in dB:
+extra`, 2026-12-23, commit 510d129, both RLDO leaves extracted, other cells
+schematic, tt, 2.2 V, 27 C, 1.5 mA) takes the outer loop out by holding
+VSET with 1 F, and then the FVF loop as well by holding the pass gate to
+the rail. The rail-to-VREF rejection in dB:
 
 | Frequency | Whole chain | VSET held | VSET and pass gate held |
 |---|---|---|---|
-| 1 kHz | 67.8 | 39.6 | 21.2 |
-| 10 kHz | 52.3 | 39.6 | 21.4 |
-| 30 kHz | 43.6 | 39.3 | 22.2 |
-| 100 kHz | 37.8 | 38.3 | 27.1 |
-| 300 kHz | 38.6 | 37.7 | 35.5 |
-| 1 MHz | 37.2 | 38.6 | 45.8 |
+| 1 kHz | 68.0 | 39.6 | 21.2 |
+| 10 kHz | 52.4 | 39.6 | 21.4 |
+| 30 kHz | 43.8 | 39.2 | 22.2 |
+| 100 kHz | 38.1 | 37.9 | 27.1 |
+| 300 kHz | 38.5 | 37.3 | 35.5 |
+| 1 MHz | 36.1 | 38.4 | 45.8 |
 | 3 MHz | 40.5 | 40.6 | 54.3 |
-| 13.56 MHz | 47.1 | 47.1 | 59.7 |
-| 30 MHz | 53.0 | 53.0 | 60.3 |
-| 100 MHz | 59.8 | 59.8 | 60.4 |
+| 13.56 MHz | 47.1 | 47.1 | 59.6 |
+| 30 MHz | 53.0 | 53.0 | 60.2 |
+| 100 MHz | 59.7 | 59.7 | 60.4 |
 
 The outer loop sets the rejection below about 30 kHz. From there to about
 300 kHz the FVF loop absorbs the current that the rail pushes through MP
 (11 to 17 dB better than with the loop taken out between 30 and 100 kHz).
 Above about 1 MHz the 2.5 nF decoupling sets the level, and what reaches
 VREF there is the pass gate's imperfect tracking of the rail: with the gate
-tied to the rail the rejection at 13.56 MHz would be 59.7 dB instead of
-47.1 dB. The lowest figures, about 37 dB from 100 kHz to 1 MHz, are where
+tied to the rail the rejection at 13.56 MHz would be 59.6 dB instead of
+47.1 dB. The lowest figures, 36 to 38 dB from 100 kHz to 1 MHz, are where
 the FVF loop runs out and the decoupling has not yet taken over, and they
 set the load step.
 
 ## ADC load switched on and off
 
 `signoff sim benches/extra.toml adcstep` at each corner (`make extra`,
-2026-12-22, commit 5b4f381, extracted RLDO core) switches the ADC's 1.5 mA
-onto VREF with a 1 ns edge, holds it 40 us and switches it off, with the
-neighbour at 20 mA. Recovery is the time until VREF stays within 0.73 mV
-(half an LSB) of its settled value.
+2026-12-23, commit 510d129, both RLDO leaves extracted, other cells
+schematic) switches the ADC's 1.5 mA onto VREF with a 1 ns edge, holds it
+40 us and switches it off, with the neighbour at 20 mA. Recovery is the
+time until VREF stays within 0.73 mV (half an LSB) of its settled value.
 
 | Corner | Dip | Recovery | Overshoot | Recovery |
 |---|---|---|---|---|
-| tt, 2.2 V, 27 C | 100.6 mV | 12.8 us | 68.9 mV | 8.7 us |
-| ss, 1.9 V, 0 C | 102.2 mV | 14.3 us | 76.0 mV | 10.8 us |
-| ff, 2.5 V, 85 C | 103.8 mV | 11.1 us | 65.3 mV | 7.0 us |
+| tt, 2.2 V, 27 C | 108.1 mV | 12.4 us | 69.4 mV | 9.8 us |
+| ss, 1.9 V, 0 C | 110.4 mV | 13.5 us | 76.5 mV | 12.3 us |
+| ff, 2.5 V, 85 C | 110.2 mV | 10.9 us | 65.8 mV | 7.8 us |
 
 The dip is held by the limiter, which trips within about 100 ns and pulls
 the pass gate with about 95 uA. After it releases, MC stays short of its
 current until the sense filter has settled, the OTA winds VSET up by about
 14 mV at ss meanwhile, and VFILT carries the bandgap's response to the dip,
 which together set the recovery. The overshoot is over in about 150 ns, as
-1.5 mA charges 2.5 nF at 0.6 V/us, before the pass gate can rise. Neither
-reaches the aim of well under 100 mV and about 10 us. Both stay listed in
-`signoff/pending` after the recorded attempts in `doc/failures.rst`.
+1.5 mA charges 2.5 nF at 0.6 V/us, before the pass gate can rise. With the
+aux leaf as its schematic the dip at ss is 100.6 mV, so the wiring of the
+drawn limiter adds about 10 mV. Neither figure reaches the aim of well
+under 100 mV and about 10 us. Both stay listed in `signoff/pending` after
+the recorded attempts in `doc/failures.rst`.
 
 ## Start-up
 
