@@ -124,8 +124,8 @@ KLayout's Python module (`PYTHON_EXE`).
 | Path | Contents |
 |---|---|
 | `xschem/*.sch` | leaf cells, xschem schematics edited directly |
-| `layout/` | Magic script of the RLDO core (`make layout`) and its picture (`make plot`, needs KLayout's Python module) |
-| `spice/zarin_vref.spice`, `spice/vref_rldo.spice` | top level, and the RLDO joining its drawn core and its schematic leaf |
+| `layout/` | Magic script of the two RLDO leaves (`make layout`) and their picture (`make plot`, needs KLayout's Python module) |
+| `spice/zarin_vref.spice`, `spice/vref_analog.spice`, `spice/vref_rldo.spice` | top level with the controller, the analog level below it, and the RLDO joining its two drawn leaves |
 | `benches/*.sp`, `benches/loop.py`, `benches/model.py`, `benches/flow.sh`, `benches/logic.sh` | sign-off benches, one per bench name of the limits, and the benches of `benches/crossings.toml`, `benches/extra.toml` and `benches/curves.toml` |
 | `rtl/`, `tb/` | test-mode controller and its Icarus testbenches |
 | `model/`, `benches/model_tb.sv` | real-number SystemVerilog model of the blocks and its testbenches |
