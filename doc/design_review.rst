@@ -491,10 +491,10 @@ is listed in ``signoff/pending``.
        bandgap took about 32 us to leave it.
      - medium
      - The start-up detector watches VBG alone and holds the kick until
-       VBG passes 0.63 to 0.76 V, where the core has enough gain to leave
+       VBG passes 0.62 to 0.74 V, where the core has enough gain to leave
        the low state. ``accuracy`` and ``drift`` refuse a VBG outside 1.17
        to 1.31 V and start such a point from a 10 us rail ramp in the same
        run, and ``loop`` refuses it.
-     - ``bg_low`` (the low state is left in 1.5 to 2.1 us at every corner),
+     - ``bg_low`` (the low state is left in 1.7 to 2.2 us at every corner),
        ``untrimmed_accuracy`` and ``drift``, and 100 samples of seed 11 at
        ss and ff, 1.9 V, 0 C

@@ -486,6 +486,21 @@ Bandgap held in its low state after source stepping
    over the 16 points at ff). Both chain benches ran with the extracted
    RLDO core.
 
+Start-up overshoot grew with the detector on VBG
+   With the detector's pull-down of four devices, the VBG overshoot of the
+   whole-chain bench grew at several points (at ff, 1.9 V, 85 C, no load
+   from 1.74 % with the old detector to 2.21 %, and at the crossing of ss
+   transistors with low resistance and capacitance, 1.5 mA, from 0.88 to
+   3.66 %), because the kick is now held until VBG itself is high. With
+   three devices in series the release comes 10 to 25 mV of VBG earlier
+   (0.62 to 0.74 V over ss and ff, 0 and 85 C and VREF of 1.3 to 1.45 V),
+   and over the 24 points of the whole-chain bench the overshoot falls or
+   stays within 0.004 percentage points at every point, with 2.10 % at
+   worst (ff, 1.9 V, 85 C, no load) and 11 points over 1 % instead of 14,
+   and 1.78 % at that crossing. ``bg_low`` still leaves the low state in
+   1.67 to 2.24 us (tt, ss and ff at 0, 27 and 85 C, schematic). The
+   overshoot stays an open aim.
+
 Bias, level shifter and test mux
 --------------------------------
 

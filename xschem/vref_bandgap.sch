@@ -65,22 +65,17 @@ N 720 230 720 260 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 290 0 0 {name=M18 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 290 0 0 {name=l34 sig_type=std_logic lab=VBG}
 N 720 320 720 350 {}
+N 720 410 720 600 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 700 380 0 0 {name=M21 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 380 0 0 {name=l35 sig_type=std_logic lab=VBG}
-N 720 410 720 440 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 470 0 0 {name=M22 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 680 470 0 0 {name=l36 sig_type=std_logic lab=VBG}
-N 720 500 720 600 {lab=VSS}
 N 720 200 800 200 {lab=VSS}
 N 720 290 800 290 {lab=VSS}
 N 720 380 800 380 {lab=VSS}
-N 720 470 800 470 {lab=VSS}
 N 800 200 800 290 {lab=VSS}
 N 800 290 800 380 {lab=VSS}
-N 800 380 800 470 {lab=VSS}
-N 800 470 800 600 {lab=VSS}
+N 800 380 800 600 {lab=VSS}
 T {weak pull-down on vbg,
-four in series; releases su
+three in series; releases su
 only where the core gives the
 pair several mv against its offset} 810 230 0 0 0.2 0.2 {}
 N 720 0 900 0 {lab=SU}

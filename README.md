@@ -331,7 +331,7 @@ sit under 1.30 V, and three with the 1.5 mA load take 3.0 to 4.0 us. The
 bandgap starts on that floor with a current-limited kick, its load mirror
 held at its bias while the kick runs and its output gate coupled to VREF,
 so VBG no longer follows VREF up while it ramps. The kick stays on until VBG
-itself reaches 0.63 to 0.76 V, where the core's error signal is several mV
+itself reaches 0.62 to 0.74 V, where the core's error signal is several mV
 above the amplifier's offset. VBG overshoots by 0.44 to
 1.37 % (worst at ff, 2.5 V, 0 C, no load), when VREF turns upward near its
 floor faster than the bandgap loop can follow. Settling stays at 0.13 % or
