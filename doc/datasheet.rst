@@ -271,7 +271,7 @@ Supply current
 
 The current that each block draws from VRECT (and VDIG for the controller)
 with EN high, the test mode off and no ADC load, from ``signoff sim
-benches/extra.toml budget`` at tt (``make extra``, commit 510d129, both
+benches/extra.toml budget`` at tt (``make extra``, commit 39df9db, both
 RLDO leaves extracted, other cells schematic). The bench starts the chain
 from a 10 us rail ramp and averages from 80 to 90 us, as the quiescent
 bench does, with an ammeter in each block's supply. The bandgap and the
@@ -396,7 +396,7 @@ ADC load
    The rows hold with the ADC's 1.5 mA either drawn steadily or not at
    all. Switching the whole 1.5 mA onto VREF with a 1 ns edge, with the
    neighbour at 20 mA, gives the figures below (``make extra``,
-   2026-12-23, commit 510d129, both RLDO leaves extracted, other cells
+   2026-12-23, commit 39df9db, both RLDO leaves extracted, other cells
    schematic). Recovery is the time until VREF stays within half an LSB
    (0.73 mV) of its settled value.
 

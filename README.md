@@ -269,7 +269,7 @@ finished there.
 ## Rejection by band
 
 `signoff sim benches/extra.toml bands --corner tt --at iload=1.5m` (`make
-extra`, 2026-12-23, commit 510d129, both RLDO leaves extracted, other cells
+extra`, 2026-12-23, commit 39df9db, both RLDO leaves extracted, other cells
 schematic, tt, 2.2 V, 27 C, 1.5 mA) takes the outer loop out by holding
 VSET with 1 F, and then the FVF loop as well by holding the pass gate to
 the rail. The rail-to-VREF rejection in dB:
@@ -300,7 +300,7 @@ set the load step.
 ## ADC load switched on and off
 
 `signoff sim benches/extra.toml adcstep` at each corner (`make extra`,
-2026-12-23, commit 510d129, both RLDO leaves extracted, other cells
+2026-12-23, commit 39df9db, both RLDO leaves extracted, other cells
 schematic) switches the ADC's 1.5 mA onto VREF with a 1 ns edge, holds it
 40 us and switches it off, with the neighbour at 20 mA. Recovery is the
 time until VREF stays within 0.73 mV (half an LSB) of its settled value.
