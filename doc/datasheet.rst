@@ -307,14 +307,14 @@ Noise
 ngspice has no noise in transient and no periodic noise analysis, so the
 noise of VREF is an estimate from ``.noise`` at the operating point, with
 the neighbour at 20 mA (``signoff sim benches/curves.toml noise`` at tt,
-2.2 V, 27 C, schematic cells and extracted RLDO core, from ``make curves``
-at commit 964b31c):
+2.2 V, 27 C, both RLDO leaves extracted, other cells schematic, from
+``make curves`` at commit 39df9db):
 
 =================== ================ ================
 Band                No ADC load      1.5 mA
 =================== ================ ================
-10 Hz to 50 kHz     198.9 uV rms     198.9 uV rms
-10 Hz to 100 MHz    239.2 uV rms     238.1 uV rms
+10 Hz to 50 kHz     199.5 uV rms     199.5 uV rms
+10 Hz to 100 MHz    241.5 uV rms     240.3 uV rms
 =================== ================ ================
 
 The band to 50 kHz covers the SAR's input at 100 kS/s.
@@ -323,7 +323,7 @@ ngspice simulates the filter's res_xhigh_po without its thermal noise, so
 the filter's share is stated from kT/C. With 7.3 pF at 300 K that is
 24 uV rms at VFILT, for any bandwidth that passes the filter's corner,
 and 29 uV rms at VREF after the divider's gain of 1.212. It adds in
-quadrature to the figures above, which gives about 201 uV rms to 50 kHz,
+quadrature to the figures above, which gives about 202 uV rms to 50 kHz,
 0.14 of the ADC's LSB of 1.465 mV.
 
 Test mode
@@ -503,7 +503,7 @@ widens the spread of the accuracy bench by the error of the two readings
 ammeter's 1 uA, and the lower one, about 15 % under the least design
 figure, catches a block that did not start. The design figures are from
 the accuracy and iq benches of the run above, and the off current from
-the ``off`` deck of ``make curves`` (2026-12-22, commit 964b31c).
+the ``off`` deck of ``make curves`` (2026-12-23, commit 39df9db).
 
 The waits come from the benches. The pad follows VBG through 240 kohm into
 50 pF, a time constant of 12 us, and the ``testpad`` bench reads it 150 us
@@ -524,8 +524,8 @@ accuracy itself, which are shown at every corner by the sign-off run.
 Curves
 ------
 
-The curves are drawn by ``doc/curves.py`` from ``make curves`` (2026-12-22,
-commit 964b31c), schematic cells with the extracted RLDO core.
+The curves are drawn by ``doc/curves.py`` from ``make curves`` (2026-12-23,
+commit 39df9db), both RLDO leaves extracted, other cells schematic.
 
 .. image:: curve_rejection.png
 
