@@ -341,27 +341,27 @@ the recorded attempts.
 
 ## Crossings of the ranges
 
-`make crossings` (2026-12-22, commit 964b31c, extracted RLDO core,
-outside CI) runs the blocks' shortest benches and the chain's `psr`,
-`loadstep` and `system` benches at both ADC loads at the crossings that the
-sign-off corners leave out: ss at 0 C and 2.5 V, ff at 85 C and 1.9 V, ff
-transistors with high resistance and capacitance, and ss transistors with
-low resistance and capacitance (both at 1.9 V, the first at 85 C and the
-second at 0 C). The load-step bench then still stepped at 5 us. Every
-block worked and every row that these benches carry was met:
+`make crossings` (2026-12-23, commit 39df9db, both RLDO leaves extracted,
+other cells schematic, outside CI) runs the blocks' shortest benches and
+the chain's `psr`, `loadstep` and `system` benches at both ADC loads at the
+crossings that the sign-off corners leave out: ss at 0 C and 2.5 V, ff at
+85 C and 1.9 V, ff transistors with high resistance and capacitance, and
+ss transistors with low resistance and capacitance (both at 1.9 V, the
+first at 85 C and the second at 0 C). Every block worked and every row
+that these benches carry was met:
 
 | Crossing | 13.56 MHz rejection | Load step | Settling | Floor delay with 1.5 mA | Floor | VBG overshoot |
 |---|---|---|---|---|---|---|
-| ss, 0 C, 2.5 V | 47.4 dB | 0.409 mV | 0.04 % | 2.2 us | 1.36 to 1.43 V | 1.13 % |
-| ff, 85 C, 1.9 V | 45.6 dB | 0.740 mV | 0.001 % | 2.3 us | 1.27 to 1.29 V | 1.29 % |
-| ff, high R and C, 85 C, 1.9 V | 46.2 dB | 0.811 mV | 0.06 % | 3.8 us | 1.26 to 1.27 V | 2.08 % |
-| ss, low R and C, 0 C, 1.9 V | 45.8 dB | 0.732 mV | 0.002 % | 2.3 us | 1.36 to 1.40 V | 0.97 % |
+| ss, 0 C, 2.5 V | 47.5 dB | 0.476 mV | 0.03 % | 2.2 us | 1.35 to 1.43 V | 1.13 % |
+| ff, 85 C, 1.9 V | 45.6 dB | 0.770 mV | 0.001 % | 2.4 us | 1.27 to 1.29 V | 2.10 % |
+| ff, high R and C, 85 C, 1.9 V | 46.2 dB | 0.835 mV | 0.04 % | 3.9 us | 1.24 to 1.26 V | 2.83 % |
+| ss, low R and C, 0 C, 1.9 V | 45.8 dB | 0.743 mV | 0.001 % | 2.3 us | 1.36 to 1.41 V | 1.78 % |
 
 The figures are the worse of the two loads, and the rejection is the `psr`
 bench's. The filter's time constant ranged from 1.72 to 2.96 us, the bias
 started by 2.12 V of rail in the slowest case, and the test mux's error at
 the pad stayed within 0.54 mV. The load step at ff with high resistance and
-capacitance leaves 10 % of margin. The floor there is lowest and slowest
+capacitance leaves 7 % of margin. The floor there is lowest and slowest
 and the bandgap overshoots most, which the start-up items in
 `signoff/pending` already cover.
 
