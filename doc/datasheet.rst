@@ -15,8 +15,10 @@ switches.
 .. image:: vref_rldo_core.png
    :width: 320
 
-The picture is the drawn RLDO core (OTA, compensation capacitor and FVF
-stage), from ``make plot`` on the GDS that ``make layout`` builds.
+The picture shows the two drawn RLDO leaves, the core (OTA, compensation
+capacitor and FVF stage) on the left and the aux leaf (bias lines, floor,
+limiter, sense filter and divider) on the right, from ``make plot`` on the
+GDS that ``make layout`` builds.
 
 Block diagram
 -------------
@@ -122,100 +124,101 @@ fell.
      - at least 40 dB
      - 45.56 dB
      - ff, 1.9 V, 0 C, 1.5 mA
-     - transistors
+     - extracted RLDO, other cells schematic with wire loads
    * - rejection at 13.56 MHz of the RLDO alone (``rldo_psr``)
      - at least 40 dB
      - 45.59 dB
      - ff, 1.9 V, 0 C, 1.5 mA
-     - transistors
+     - extracted RLDO, the rest as kit devices and sources
    * - whole circuit with ripple and ADC load, 13.56 MHz rejection, tt
      - at least 40 dB
      - 46.07 dB
      - tt, 1.9 V, 0 C, 1.5 mA
-     - transistors
+     - extracted RLDO, other cells schematic with wire loads
    * - the same at every corner
      - at least 40 dB
      - 45.66 dB
      - ff, 1.9 V, 0 C, 1.5 mA
-     - transistors
+     - extracted RLDO, other cells schematic with wire loads
    * - VREF disturbance from the neighbour's 0.4 to 20 mA step
      - at most 0.9 mV pk-pk
      - 0.805 mV
      - ss, 1.9 V, 0 C, 1.5 mA
-     - transistors
+     - extracted RLDO, other cells schematic with wire loads
    * - untrimmed VREF, mean plus or minus 3 sigma of 30 seeded samples
      - 1.455 to 1.545 V
      - 1.4753 to 1.5302 V
      - ff, 2.5 V, 85 C (high end)
-     - transistors
+     - extracted RLDO, other cells schematic with wire loads
    * - VREF drift, 0 to 85 C, box method
      - at most 60 ppm/C
      - 31.3 ppm/C
      - ff, 2.5 V, no load
-     - transistors
+     - extracted RLDO, other cells schematic with wire loads
    * - VREF error from its final value 30 us after a 10 us rail ramp
      - at most 1 %
      - 0.129 %
      - ss, 1.9 V, 0 C, 1.5 mA
-     - transistors
+     - extracted RLDO, other cells schematic with wire loads
    * - VREF after 1 us and 1 ms rail ramps, EN-low pulse, late VDIG
      - 1.455 to 1.545 V
      - 1.4973 to 1.5030 V
      - ss, 1.9 V, 0 C, 1 ms ramp (low end)
-     - transistors
+     - extracted RLDO, controller as gates, other cells schematic with wire loads
    * - quiescent current, rail and VDIG, test mode off, ADC load excluded
      - at most 120 uA, tt
      - 114.1 uA
      - tt, 2.5 V, 85 C
-     - transistors
+     - extracted RLDO, controller as gates, other cells schematic with wire loads
    * - bandgap voltage at TPAD against the internal node, 1 Gohm and 50 pF
      - at most 1 mV
      - 0.402 mV
      - ss, 1.9 V, 85 C, pad from 0 V
-     - transistors
+     - extracted RLDO, controller as gates, other cells schematic with wire loads
    * - phase margin, bandgap amplifier, test mode idle and VBG
      - at least 45 deg
      - 74.4 deg
      - ff, 2.5 V, 85 C, 1.5 mA, idle
-     - transistors
+     - extracted RLDO, other cells schematic with wire loads
    * - phase margin, RLDO outer loop
      - at least 45 deg
      - 76.7 deg
      - ff, 2.5 V, 0 C, no load
-     - transistors
+     - extracted RLDO, other cells schematic with wire loads
    * - phase margin, FVF local loop
      - at least 45 deg
      - 53.8 deg
      - ff, 2.5 V, 0 C, no load
-     - transistors
+     - extracted RLDO, other cells schematic with wire loads
    * - model against transistors, 13.56 MHz rejection
      - at most 3 dB, tt
      - 0.049 dB
      - tt, 2.2 V, 27 C, 1.5 mA
-     - model, transistors
+     - model against extracted RLDO, other cells schematic
    * - worst VREF error at the bit decisions of a 10 ms record
      - at most 0.5 LSB
      - 0.456 LSB
      - ss, 1.9 V, 0 C
-     - model
+     - model fitted to extracted RLDO, other cells schematic
    * - rejection at 10 kHz (stretch)
      - at least 60 dB
      - 47.1 dB, missed
      - ss, 1.9 V, 0 C, 1.5 mA
-     - transistors
+     - extracted RLDO, other cells schematic with wire loads
    * - VREF disturbance from a 1 V step on the idle TPAD (stretch)
      - at most 0.5 mV
      - 0.019 mV
      - ss, 1.9 V, 0 C
-     - transistors
+     - extracted RLDO, other cells schematic with wire loads
 
-"Transistors" means the schematic cells with estimated wire loads and the
-RLDO core as its Magic extraction with wiring capacitance, which is how
-every transistor bench of the run simulates the circuit. signoff words each
-of these rows "met on the schematic", because the cells other than the core
-are not drawn. The reference-error row runs the real-number model on the
-parameters fitted at each corner. The 10 kHz stretch row is missed at
-every corner and gates nothing.
+"Extracted RLDO" means both RLDO leaves as their Magic extraction with
+wiring capacitance. Every other cell is its schematic with estimated wire
+loads, and signoff words these rows "met on the schematic" because those
+cells are not drawn. "Controller as gates" is its synthesised netlist of
+sky130_fd_sc_hd cells, simulated with the kit's transistors. The
+reference-error row runs the real-number model on the parameters fitted at
+each corner. The 10 kHz stretch row is missed at every corner and gates
+nothing.
 
 The controller's own rows, from the same run:
 
