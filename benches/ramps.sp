@@ -21,9 +21,11 @@ xh src vrect vdig vdig en_in sck_in sdi_in tpad vref zarin_harness_logic
 
 .tran 10n {tend} 0 {tmax}
 
-* the controller's gates make the matrix large, where KLU is faster. Gear
-* because the trapezoidal rule rings on the rail's 1 nH at steps this long
-.options klu method=gear
+* the controller's gates make the matrix large, where KLU is faster. The
+* steps stay trapezoidal, because no edge here excites the rail's 1 nH, and
+* gear at 1 us steps on the 1 ms ramp ended with VREF at 2.89 V, above the
+* rail (tt, 2.5 V, 0 C, late VDIG)
+.options klu
 
 .control
 save v(vref) v(vrect) v(vdig) v(xh.xdut.sel_vbg) v(xh.xdut.sel_vref)

@@ -845,6 +845,33 @@ Resistor units resized on a wrong comparison
    that give the old values in ``signoff sim`` (RZ 4 of 53.02 um, RSA 4 of
    54.27 um, RBN 2 of 44 um, RCAS 2 of 35 um, each within 0.05 %), and the
    same point reads a floor of 1.287 V reached 2.4 us after the bias core.
+   RBN and RCAS were later drawn in one piece each (next entry).
+
+Operating-point search overflowed between two res_xhigh_po units
+   With RBN and RCAS each split into two res_xhigh_po units, the sign-off
+   run voided 14 of its operating points (11 of the 360 accuracy samples,
+   2 of the 12 drift runs and one psr point, all at 0 C or ss) with
+   "out of range for ^" during source stepping. The kit's res_xhigh_po body
+   grows with the voltage across it, so far from the solution its
+   incremental conductance falls toward zero, and a node joined only by
+   two such bodies is nearly open in the Newton step, which threw it to
+   about 1e92 V. The squared voltage term then overflowed. The schematic
+   leaf solved at the same points, and replacing any one of the five
+   res_xhigh_po in the deck by a linear resistor removed the error, so the
+   trajectory and not one device was at fault. RBN (88 um) and RCAS
+   (70 um) are now single units, as before the layout, so no node sits
+   between two res_xhigh_po bodies, and the accuracy samples, drift runs
+   and psr points then all solved (signoff sim at every corner, both RLDO
+   leaves extracted). The filter's res_xhigh_po, whose VFILT is also held
+   only by it at DC, is the reason the benches already skip gmin stepping.
+
+Gear on the 1 ms rail ramp
+   The start-up bench was moved to gear with the other benches that carry
+   the rail's 1 nH. At tt, 2.5 V, 0 C on the 1 ms ramp with VDIG 20 us late
+   it ended with VREF at 2.89 V, above the 2.5 V rail, with and without
+   the EN pulse, which voided the start-up row in the sign-off run. The
+   same point with trapezoidal steps reads 1.4984 V. The bench has no edge
+   on the rail, so it stays trapezoidal.
 
 Highest bias current lifted VREF at ss
    The first OTA line current in ``rldo_psr`` was the most that the bias

@@ -411,16 +411,29 @@ proc link {x0 x1 head y {left {}}} {
     rect m3 $left [expr {$y - 0.25}] [expr {max($x0, $x1) + 0.3}] [expr {$y + 0.25}]
 }
 
-# units in series, joined on metal1 at alternate ends, both ends at the bottom
+# units in series, joined on metal1 at alternate ends. With an odd count the
+# last end is at the top, and leaves on metal2 beside the body
 proc series {name first last} {
-    global heads
+    global heads tracks reach
     set places $heads($name)
     for {set unit 1} {$unit < [llength $places]} {incr unit} {
         set y $heads($name,[expr {$unit % 2 ? "top" : "bottom"}])
         rect m1 [lindex $places [expr {$unit - 1}]] [expr {$y - 0.2}] [lindex $places $unit] [expr {$y + 0.2}]
     }
     drop $first [lindex $places 0] $heads($name,bottom)
-    drop $last [lindex $places end] $heads($name,bottom)
+    if {[llength $places] % 2 == 0} {
+        drop $last [lindex $places end] $heads($name,bottom)
+        return
+    }
+    set x [lindex $places end]
+    set y $heads($name,top)
+    set side [expr {$x + 1.0}]
+    set level [dict get $tracks $last]
+    via 1 $x $y
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$side + 0.15}] [expr {$y + 0.15}]
+    rect m2 [expr {$side - 0.15}] $level [expr {$side + 0.15}] [expr {$y + 0.15}]
+    via 2 $side $level
+    dict lappend reach $last $side
 }
 
 begin vref_rldo_aux {VRECT VSS ENR ENRB VFILT IB_OTA VREF VFB NOD VSET G BN VCAS SA SAF} \
@@ -507,9 +520,9 @@ set x [resistor RZ res_high_po_0p35 $x $base 53.02 4]
 series RZ Z VSS; body_ring RZ VSS
 set x [resistor RSA res_high_po_0p35 $x $base 54.27 4]
 series RSA SA SAF; body_ring RSA VSS
-set x [resistor RBN res_xhigh_po_0p35 $x $base 44 2]
+set x [resistor RBN res_xhigh_po_0p35 $x $base 88 1]
 series RBN NBD BN; body_ring RBN VSS
-set x [resistor RCAS res_xhigh_po_0p35 $x $base 35 2]
+set x [resistor RCAS res_xhigh_po_0p35 $x $base 70 1]
 series RCAS VCASD VCAS; body_ring RCAS VSS
 close_channel
 

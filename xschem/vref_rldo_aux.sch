@@ -47,14 +47,13 @@ N 1080 340 1120 340 {lab=NBD}
 T {sink reference diode} 1235 420 0 0 0.2 0.2 {}
 N 1120 -30 1400 -30 {lab=NBD}
 C {devices/lab_wire.sym} 1260 -30 0 0 {name=l4 sig_type=std_logic lab=NBD}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 0 0 0 {name=RBN1 L=44 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 80 0 0 {name=RBN2 L=44 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1380 80 0 0 {name=l51 sig_type=std_logic lab=VSS}
-N 1400 30 1400 50 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 0 0 0 {name=RBN L=88 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l5 sig_type=std_logic lab=VSS}
-T {650 k in two units, corner near
-120 khz, short for start-up} 1415 35 0 0 0.2 0.2 {}
-N 1400 110 1400 150 {lab=BN}
+T {650 k, corner near 120 khz,
+short for start-up. one piece, because
+a node between two xhigh_po bodies
+blew up in the operating point search} 1415 35 0 0 0.2 0.2 {}
+N 1400 30 1400 150 {lab=BN}
 N 1400 150 1700 150 {lab=BN}
 N 1700 150 2020 150 {lab=BN}
 N 2020 150 2300 150 {lab=BN}
@@ -89,14 +88,11 @@ T {narrow diode, fold
 node near 0.5 v} 2835 420 0 0 0.2 0.2 {}
 N 2720 -30 3000 -30 {lab=VCASD}
 C {devices/lab_wire.sym} 2860 -30 0 0 {name=l8 sig_type=std_logic lab=VCASD}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3000 0 0 0 {name=RCAS1 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3000 80 0 0 {name=RCAS2 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2980 80 0 0 {name=l52 sig_type=std_logic lab=VSS}
-N 3000 30 3000 50 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3000 0 0 0 {name=RCAS L=70 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l9 sig_type=std_logic lab=VSS}
-T {520 k in two units,
+T {520 k in one piece,
 corner near 150 khz} 3015 35 0 0 0.2 0.2 {}
-N 3000 110 3000 150 {lab=VCAS}
+N 3000 30 3000 150 {lab=VCAS}
 N 3000 150 3300 150 {lab=VCAS}
 N 3300 150 3550 150 {lab=VCAS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 230 0 0 {name=CCAS[1:0] model=cap_mim_m3_1 W=30 L=17 MF=1 spiceprefix=X}

@@ -174,16 +174,17 @@ plates merged on metal3.
 
 Sizes that could not be drawn as they were simulated were changed in the
 schematic as follows. Magic extracts the width-specific resistor models,
-so the schematic uses them too. RBN, RCAS, RZ and RSA are split into
-series units of 35 to 55 um, joined on metal1, whose lengths keep the old
-values in `signoff sim` at tt and 27 C. The divider units are 0.69 by
-61 um, a width that the generator draws, which halves the divider's
-current.
+so the schematic uses them too. RZ and RSA are split into four series
+units of about 54 um, joined on metal1, whose lengths keep the old values
+in `signoff sim` at tt and 27 C. RBN and RCAS stay in one piece each,
+because a node between two res_xhigh_po bodies made the operating-point
+search overflow (`doc/failures.rst`). The divider units are 0.69 by 61 um,
+a width that the generator draws, which halves the divider's current.
 
 | Device | Was | Drawn | Value |
 |---|---|---|---|
-| RBN | res_xhigh_po 0.35/88 um | 2 units of res_xhigh_po_0p35, L 44 um | 649 kohm |
-| RCAS | res_xhigh_po 0.35/70 um | 2 units of res_xhigh_po_0p35, L 35 um | 516 kohm |
+| RBN | res_xhigh_po 0.35/88 um | res_xhigh_po_0p35, L 88 um | 649 kohm |
+| RCAS | res_xhigh_po 0.35/70 um | res_xhigh_po_0p35, L 70 um | 516 kohm |
 | RZ | res_high_po 0.35/215 um | 4 units of res_high_po_0p35, L 53.02 um | 215 kohm |
 | RSA | res_high_po 0.35/220 um | 4 units of res_high_po_0p35, L 54.27 um | 220 kohm |
 | RD1 to RD40 | res_high_po 1/44 um | res_high_po_0p69, L 61 um | 30.4 kohm each, 1.23 uA at 1.5 V |
