@@ -478,12 +478,15 @@ is listed in ``signoff/pending``.
        edge in ``loadstep``, 9.5 mV on the rail at ss, and added about
        0.015 mV to the disturbance.
      - low
-     - The benches with load, enable or pad edges integrate with gear.
-       ``loadstep`` prints the rail's ringing late in the 20 mA level:
-       16.2 mV with trapezoidal steps and none with gear at ss, 1.9 V, 0 C,
-       1.5 mA, where the disturbance reads 0.789 instead of 0.805 mV. The
-       whole-chain bench, which has no edge, stays trapezoidal, because at
-       its 5 ns steps gear reads the ripple tone 0.4 dB high.
+     - The benches with load or pad edges (``loadstep``, ``padstep``,
+       ``testpad``, ``iq``, the ADC step and the load-step curve) integrate
+       with gear. ``loadstep`` prints the rail's ringing late in the 20 mA
+       level: 16.2 mV with trapezoidal steps and none with gear at ss,
+       1.9 V, 0 C, 1.5 mA, where the disturbance reads 0.789 instead of
+       0.805 mV. The whole-chain and start-up benches, which have no edge
+       on the rail, stay trapezoidal, because at 5 ns steps gear reads the
+       ripple tone 0.4 dB high and at 1 us steps on the 1 ms ramp it ended
+       with VREF above the rail.
      - ``load_step`` at every point
    * - G8
      - Source stepping could leave the bandgap in a low state (VBG near
