@@ -478,9 +478,10 @@ is listed in ``signoff/pending``.
        edge in ``loadstep``, 9.5 mV on the rail at ss, and added about
        0.015 mV to the disturbance.
      - low
-     - The benches with load or pad edges (``loadstep``, ``padstep``,
-       ``testpad``, ``iq``, the ADC step and the load-step curve) integrate
-       with gear. ``loadstep`` prints the rail's ringing late in the 20 mA
+     - The benches with load or pad edges (``loadstep``, ``padstep``, the
+       ADC step and the load-step curve) integrate with gear, as do
+       ``testpad`` and ``iq``, which take steps of up to 500 and 100 ns.
+       ``loadstep`` prints the rail's ringing late in the 20 mA
        level: 16.2 mV with trapezoidal steps and none with gear at ss,
        1.9 V, 0 C, 1.5 mA, where the disturbance reads 0.789 instead of
        0.805 mV. The whole-chain and start-up benches, which have no edge
