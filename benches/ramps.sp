@@ -10,7 +10,7 @@ zarin_vref start-up from rail ramps, enable pulse and late logic supply
 .param tmax={trail > 100u ? 1u : 200n}
 
 vsrc src 0 pwl(0 0 {trail} {vdd})
-bvdig vdig 0 v = {vdig} * max(min((time - tdig) / 1u, 1), 0)
+vdig vdig 0 pwl(0 0 {tdig + 1n} 0 {tdig + 1u} {vdig})
 
 * EN tied to VDIG except for the pulse, SCK and SDI idle, and nothing resets
 * the controller but its own power-on reset
@@ -22,10 +22,11 @@ xh src vrect vdig vdig en_in sck_in sdi_in tpad vref zarin_harness_logic
 .tran 10n {tend} 0 {tmax}
 
 * the controller's gates make the matrix large, where KLU is faster. The
-* steps stay trapezoidal, because no edge here excites the rail's 1 nH, and
-* gear at 1 us steps on the 1 ms ramp ended with VREF at 2.89 V, above the
-* rail (tt, 2.5 V, 0 C, late VDIG)
-.options klu
+* steps stay trapezoidal, because no edge here excites the rail's 1 nH. The
+* truncation-error tolerance is tightened from 7 to 1, because on the 1 ms
+* ramp a 1 us step across the start-up threw the filter's res_xhigh_po into
+* its false solution of hundreds of volts, and VREF ended above the rail
+.options klu trtol=1
 
 .control
 save v(vref) v(vrect) v(vdig) v(xh.xdut.sel_vbg) v(xh.xdut.sel_vref)

@@ -873,6 +873,22 @@ Gear on the 1 ms rail ramp
    same point with trapezoidal steps reads 1.4984 V. The bench has no edge
    on the rail, so it stays trapezoidal.
 
+Filter resistor thrown into its false solution on the 1 ms ramp
+   With trapezoidal steps the next sign-off run still ended three 1 ms
+   ramps with late VDIG with VREF at 2.29 to 2.82 V (tt, 1.9 V, 0 C and tt,
+   2.5 V, 85 C), and a run of all 96 points with VDIG from a pwl source
+   instead of a behavioural one failed at ff, 2.5 V, 0 C. In each, one
+   step of about 1 us across an event (VDIG arriving, or the bias core
+   starting at a rail of 1.26 V) took VFILT to hundreds of volts and VBG
+   to minus hundreds: the kit's res_xhigh_po body falls to a negative
+   resistance when about 1 kV stands across it, and Newton converged on
+   that false branch. With the truncation-error tolerance tightened from 7
+   to 1 (``trtol``), which shortens the steps at such events, and VDIG
+   from a pwl source whose corners are breakpoints, all 96 points read
+   1.4975 to 1.5030 V at 27 s a run, against 24 s before (signoff sim,
+   both RLDO leaves extracted). A step limit of 500 ns on the 1 ms ramp
+   also mended the two points that were tried.
+
 Highest bias current lifted VREF at ss
    The first OTA line current in ``rldo_psr`` was the most that the bias
    cell gives at any corner (1.36 uA, ff, 2.5 V, 85 C). At ss and 0 C it
