@@ -881,7 +881,7 @@ Filter resistor thrown into its false solution on the 1 ms ramp
    step of about 1 us across an event (VDIG arriving, or the bias core
    starting at a rail of 1.26 V) took VFILT to hundreds of volts and VBG
    to minus hundreds: the kit's res_xhigh_po body falls to a negative
-   resistance when about 1 kV stands across it, and Newton converged on
+   resistance when about 600 V stands across it, and Newton converged on
    that false branch. With the truncation-error tolerance tightened from 7
    to 1 (``trtol``), which shortens the steps at such events, and VDIG
    from a pwl source whose corners are breakpoints, all 96 points read
