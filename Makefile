@@ -84,7 +84,7 @@ extra: netlist layout
 	  signoff sim benches/extra.toml adcstep --corner $$corner --out build/extra/adcstep-$$corner || status=1; \
 	done; \
 	signoff sim benches/extra.toml bands --corner tt --at iload=1.5m --out build/extra/bands || status=1; \
-	signoff sim benches/extra.toml budget --corner tt --at vdd=2.2,2.5 --at temp=27,85 --out build/extra/budget || status=1; \
+	signoff sim benches/extra.toml budget --corner tt --at vdd=2.2,2.5 --at temp=27,85 --at iload=0,1.5m --out build/extra/budget || status=1; \
 	exit $$status
 
 # the datasheet's curves: sweeps and waveforms outside CI, drawn with matplotlib

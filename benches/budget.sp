@@ -36,6 +36,10 @@ vsck sck_in 0 0
 vsdi sdi_in 0 0
 xh src vrect vdig vdig_drv en_in sck_in sdi_in tpad vref zarin_harness_logic
 
+* the SAR's reference load, through an ammeter so that the totals leave it out
+vload vref adc 0
+badc adc 0 i = {iload} * max(min(v(adc) / 1.4, 1), 0)
+
 * the controller's gates make the matrix large, where KLU is faster. Gear
 * because the trapezoidal rule rings on the rail's 1 nH at long steps
 .options klu method=gear
@@ -43,7 +47,7 @@ xh src vrect vdig vdig_drv en_in sck_in sdi_in tpad vref zarin_harness_logic
 .control
 save v(vref) i(vsrc) i(vdig) i(v.xh.xdut.xanalog.vshift_en) i(v.xh.xdut.xanalog.vshift_vbg)
 + i(v.xh.xdut.xanalog.vshift_vref) i(v.xh.xdut.xanalog.vbias) i(v.xh.xdut.xanalog.vrldo)
-+ i(v.xh.xdut.xanalog.vmux) i(v.xh.xdut.xanalog.vbandgap) i(v.xh.xdut.xanalog.vdecap)
++ i(v.xh.xdut.xanalog.vmux) i(v.xh.xdut.xanalog.vbandgap) i(v.xh.xdut.xanalog.vdecap) i(vload)
 tran 10n 90u 0 100n
 meas tran vref_mean avg v(vref) from=80u to=90u
 meas tran rail avg i(vsrc) from=80u to=90u
@@ -56,19 +60,22 @@ meas tran rldo avg i(v.xh.xdut.xanalog.vrldo) from=80u to=90u
 meas tran mux avg i(v.xh.xdut.xanalog.vmux) from=80u to=90u
 meas tran bandgap avg i(v.xh.xdut.xanalog.vbandgap) from=80u to=90u
 meas tran decap avg i(v.xh.xdut.xanalog.vdecap) from=80u to=90u
+meas tran load avg i(vload) from=80u to=90u
 
 * the RLDO's own share is its rail current less what it passes on to VREF's
 * loads
-let total_ua = -(rail + logic) * 1e6
+let total_ua = -(rail + logic + load) * 1e6
+let load_ua = load * 1e6
 let logic_ua = -logic * 1e6
 let shifters_ua = (shift_en + shift_vbg + shift_vref) * 1e6
 let bias_ua = bias * 1e6
 let bandgap_ua = bandgap * 1e6
 let decap_ua = decap * 1e6
-let rldo_ua = (rldo - bandgap - decap) * 1e6
+let rldo_ua = (rldo - bandgap - decap - load) * 1e6
 let mux_ua = mux * 1e6
 if abs(vref_mean / 1.5 - 1) lt 0.03
   echo "total_ua = $&total_ua"
+  echo "load_ua = $&load_ua"
   echo "bias_ua = $&bias_ua"
   echo "shifters_ua = $&shifters_ua"
   echo "bandgap_ua = $&bandgap_ua"
