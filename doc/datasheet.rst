@@ -165,7 +165,7 @@ fell.
      - 1.4973 to 1.5030 V
      - ss, 1.9 V, 0 C, 1 ms ramp (low end)
      - extracted RLDO, controller as gates, other cells schematic with wire loads
-   * - quiescent current, rail and VDIG, test mode off, ADC load excluded
+   * - quiescent current, rail and VDIG, test mode off, no ADC load
      - at most 120 uA, tt
      - 114.1 uA
      - tt, 2.5 V, 85 C
@@ -274,7 +274,7 @@ Supply current
 
 The current that each block draws from VRECT (and VDIG for the controller)
 with EN high, the test mode off and no ADC load, from ``signoff sim
-benches/extra.toml budget`` at tt (``make extra``, commit 39df9db, both
+benches/extra.toml budget`` at tt (``make extra``, commit bc4cff9, both
 RLDO leaves extracted, other cells schematic). The bench starts the chain
 from a 10 us rail ramp and averages from 80 to 90 us, as the quiescent
 bench does, with an ammeter in each block's supply. The bandgap and the
@@ -303,6 +303,11 @@ the sense copy MS carry 8.1 uA together, the OTA 5.5 uA, the limiter
 2.3 uA and the divider 1.2 uA. These are device currents read from a copy
 of the bench run on the schematic leaves, whose RLDO total (102.17 uA with
 the VREF loads) agrees with the extracted one within 0.01 uA.
+
+The RLDO's adaptive fold sink (MS, MSK1 and MSK2) follows the ADC's load,
+so with the 1.5 mA drawn at tt the IP's own current (VRECT plus VDIG, less
+the load) is 229.2 uA at 2.2 V and 27 C and 250.0 uA at 2.5 V and 85 C,
+of which the RLDO takes 216.0 and 234.7 uA (the same run at 1.5 mA).
 
 Noise
 -----
@@ -435,9 +440,11 @@ Production test
 
 Each step runs at 27 C with VRECT at 2.2 V from a source whose impedance is
 below 1 ohm, VDIG at 1.8 V and TPAD loaded by the instrument (1 Gohm and
-50 pF). SCK runs at 10 MHz or less with SDI changing on falling edges. The
-limits carry a guard band for a voltmeter of 0.5 mV accuracy and an ammeter
-of 1 uA. A step that fails stops the test.
+50 pF). VREF carries no load during the test, so the SAR's reference load
+must be off, and the rail current counts no other load on VRECT. SCK runs
+at 10 MHz or less with SDI changing on falling edges. The limits carry a
+guard band for a voltmeter of 0.5 mV accuracy and an ammeter of 1 uA. A
+step that fails stops the test.
 
 .. list-table::
    :header-rows: 1
@@ -486,11 +493,12 @@ of 1 uA. A step that fails stops the test.
      - step 4 within 1 mV
      - mode unchanged
    * - 7
-     - frame A5 0F, then 3 SCK edges
+     - frame A5 0F, then 3 SCK edges, then TPAD held at VSS by the tester
+       for 10 us and released
      - TPAD
      - 150 us
      - below 10 mV
-     - pad open, 1 Gohm to VSS
+     - both switches open
    * - 8
      - EN low for 10 us, EN high, frame A5 1E, then 3 SCK edges
      - TPAD
@@ -513,8 +521,10 @@ The waits come from the benches. The pad follows VBG through 240 kohm into
 after the select rises, when it is within 0.40 mV of the internal node.
 VREF mode has no series resistor, and the dip from the pad's 50 pF on
 2.5 nF is gone in the same wait. Step 6 sends an invalid frame (code 3),
-which must leave VBG on the pad, and step 7 returns to IDLE, where the pad
-must fall to VSS through the instrument.
+which must leave VBG on the pad. Step 7 returns to IDLE, where the tester
+discharges the pad and the open switches must then leave it at VSS. A
+switch left on pulls the pad back to VBG through 240 kohm, or to VREF,
+well within the wait.
 
 Production test covers the untrimmed value of VREF and of the bandgap at
 one temperature, the quiescent and off currents, the test path and the
